@@ -1,0 +1,27 @@
+* loumir top level
+.include biasgen.spice
+.include rgc.spice
+.include cmff_core.spice
+
+.subckt loumir_open VDD VSS INA INB FBA FBB OUTA OUTB IREF HS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+xbias VDD VSS IREF HS VBN VBNC VBP HSB biasgen
+xinputa VDD VSS INA FBA DA VBN VBNC VBP rgc
+xinputb VDD VSS INB FBB DB VBN VBNC VBP rgc
+xcore VDD VSS DA DB OUTA OUTB HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
+
+* estimated wire loads, dropped once the core is extracted
+xwire_da DA VSS cparasitic c=40f
+xwire_db DB VSS cparasitic c=40f
+xwire_outa OUTA VSS cparasitic c=30f
+xwire_outb OUTB VSS cparasitic c=30f
+xwire_ina INA VSS cparasitic c=20f
+xwire_inb INB VSS cparasitic c=20f
+xwire_vbn VBN VSS cparasitic c=80f
+xwire_vbnc VBNC VSS cparasitic c=80f
+xwire_vbp VBP VSS cparasitic c=40f
+xwire_hsb HSB VSS cparasitic c=60f
+.ends loumir_open
+
+.subckt loumir VDD VSS INA INB OUTA OUTB IREF HS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+xopen VDD VSS INA INB INA INB OUTA OUTB IREF HS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 loumir_open
+.ends loumir

@@ -1,0 +1,100 @@
+import math
+
+import pytest
+
+import trim
+
+CASES = trim.ROOT / "tests" / "cases"
+
+
+def search(tmp_path, planted, vdd=3.0, temp=125, hs=1):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* test header\n.temp {temp}\n.param vdd={vdd}\n.param hs={hs}\n.param planted={planted}\n")
+    top = tmp_path / "top.spice"
+    top.write_text("* stand-in holds the top level\n")
+    args = ["--header", str(header), "--netlist", str(CASES / "trim_standin.spice"), "--top", str(top),
+            "--dir", str(tmp_path / "run"), "--vdd", str(vdd), "--temp", str(temp), "--hs", str(hs)]
+    parser_args = trim.argparse.Namespace(header=str(header), netlist=str(CASES / "trim_standin.spice"), top=str(top),
+                                          dir=str(tmp_path / "run"), vdd=vdd, temp=temp, hs=hs)
+    return args, parser_args
+
+
+@pytest.mark.parametrize("planted, code", [
+    (0.4, 16), (-0.4, 16), (0.6, 17), (-0.6, 15),
+    (-2.6, 13), (-2.4, 14), (20, 31), (-20, 0),
+])
+def test_search_rounds_to_the_nearest_code(tmp_path, planted, code):
+    _, args = search(tmp_path, planted)
+    result = trim.run(args)
+    assert result["trim_code"] == code
+
+
+def test_held_code_cmrr_matches_the_residual(tmp_path):
+    _, args = search(tmp_path, 0.6)
+    result = trim.run(args)
+    assert result["cmrr_db"] == pytest.approx(20 * math.log10(256 / 0.4), abs=0.05)
+    assert result["cmrr_untrimmed_db"] == pytest.approx(20 * math.log10(256 / 0.6), abs=0.05)
+
+
+def test_main_prints_the_figures(tmp_path, capsys):
+    argv, _ = search(tmp_path, -0.6)
+    assert trim.main(argv) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["trim_code"] == "15"
+    assert float(printed["cmrr_db"]) == pytest.approx(20 * math.log10(256 / 0.4), abs=0.05)
+
+
+def test_lsb_response_of_the_low_power_range():
+    assert trim.lsb_response() == pytest.approx(0.4 * 62.5e-6 / 256, rel=1e-9)
+    assert trim.lsb_response(hs=1) == pytest.approx(4 * trim.lsb_response(), rel=1e-9)
+
+
+def test_cmrr_known_values():
+    assert trim.cmrr_db(1 + 0j, 0.01 + 0j) == pytest.approx(40, abs=1e-9)
+    assert trim.cmrr_db(1 + 0j, -0.01 + 0j) == pytest.approx(40, abs=1e-9)
+    assert trim.cmrr_db(2 + 0j, 0.01 + 0j) == pytest.approx(46.0206, abs=1e-3)
+    assert trim.cmrr_db(1 + 0j, 0.006 + 0.008j) == pytest.approx(40, abs=1e-9)
+
+
+def test_cmrr_refuses_a_reversed_differential_path():
+    with pytest.raises(ValueError):
+        trim.cmrr_db(-1 + 0j, 0.01 + 0j)
+
+
+GOOD = """trim_code = 15
+differential 15 0.99 0.0
+common 15 0.004 0.0
+differential 16 0.99 0.0
+common 16 0.01 0.0
+"""
+
+
+def test_parse_reads_a_good_log():
+    code, gains = trim.parse(GOOD)
+    assert code == 15
+    assert gains[("common", 16)] == 0.01 + 0j
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    GOOD.replace("trim_code = 15\n", ""),
+    GOOD.replace("common 15 0.004 0.0", "common 15 0.004 garbled"),
+    GOOD.replace("differential 16 0.99 0.0\n", ""),
+    GOOD.replace("trim_code = 15", "trim_code = 40"),
+])
+def test_parse_fails_on_missing_or_garbled_output(log):
+    with pytest.raises(ValueError):
+        trim.parse(log)
+
+
+def test_main_fails_when_ngspice_fails(tmp_path):
+    argv, _ = search(tmp_path, 0.4)
+    argv[argv.index("--netlist") + 1] = str(tmp_path / "missing.spice")
+    assert trim.main(argv) == 1
+
+
+def test_main_fails_without_its_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HS"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit):
+        trim.main([])
