@@ -35,29 +35,75 @@ def lsb_response(hs=SEARCH_HS):
     return 2 * STEP * bias_current(hs) * LSB
 
 
-def top_level(path):
-    """The product's top level without its block includes, which the netlist supplies."""
-    text = Path(path).read_text()
-    return "\n".join(line for line in text.splitlines()
-                     if not line.lower().startswith(".include"))
+def top_level(path, netlist):
+    """The product's top level. A block that the netlist already defines is not included again.
+
+    signoff hands over the netlist of the bench's own cell, so the blocks that
+    stay schematic are taken from the top level's own includes.
+    """
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE))
+    top = Path(path)
+    lines = []
+    for line in top.read_text().splitlines():
+        if line.lower().startswith(".include"):
+            block = (top.parent / line.split()[1]).resolve()
+            names = re.findall(r"^\.subckt\s+(\S+)", block.read_text(), re.IGNORECASE | re.MULTILINE)
+            if set(names) & defined:
+                continue
+            line = f".include {block}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def set_code(variable):
+    """Control lines that drive the trim pins from a code held in a control variable."""
+    lines = [f"let code_now = {variable}"]
+    for bit in range(4, -1, -1):
+        weight = 2 ** bit
+        lines.append(f"let bit_now = floor(code_now/{weight}) - 2*floor(code_now/{2 * weight})")
+        lines.append(f"alter @etrim{bit}[gain] = $&bit_now")
+    return "\n".join(lines)
+
+
+def set_conditions(vdd, temp, hs):
+    return "\n".join([
+        f"alter vsupply dc = {vdd}",
+        f"alter vmid dc = {vdd / 2}",
+        f"alter @ehs[gain] = {hs}",
+        f"option temp = {temp}",
+    ])
+
+
+def held_code_runs():
+    """AC at 100 kHz with the held code, differential drive and then common-mode drive."""
+    runs = []
+    for kind, drive_a, drive_b in (("differential", 0.5, -0.5), ("common", 1, 1)):
+        runs.append(f"""alter @iina[acmag] = {drive_a}
+alter @iinb[acmag] = {drive_b}
+ac lin 1 100k 100k
+let gain = i(vsensea) - i(vsenseb)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+echo "{kind} $held $&gain_re $&gain_im"
+""")
+    return "".join(runs)
 
 
 def deck(header, netlist, top, vdd, temp, hs):
+    """Alter, not alterparam and reset, moves every condition: a reset re-reads the
+    whole netlist and costs more than the operating point itself."""
     threshold = -0.5 * lsb_response()
+    step = STEP * bias_current(SEARCH_HS)
     return f"""trim search and held-code cmrr
 .include {header}
 .include {netlist}
 {top}
 .include {ROOT / 'benches' / 'fixture.spice'}
 
-.param step = 0
-.param acd = 0
-.param acm = 0
-
 vsupply vdd 0 {{vdd}}
 vmid mid 0 {{vdd/2}}
-iina 0 ina dc {{step*ib}} ac {{0.5*acd + acm}}
-iinb 0 inb dc {{step*ib}} ac {{-0.5*acd + acm}}
+iina 0 ina dc 0 ac 0
+iinb 0 inb dc 0 ac 0
 xpada ina pad
 xpadb inb pad
 vsensea loada outa 0
@@ -68,55 +114,34 @@ xdut vdd 0 ina inb outa outb iref hs trim4 trim3 trim2 trim1 trim0 loumir
 
 .control
 option reltol=1e-6 vntol=1e-9 abstol=1e-15
+{set_conditions(SEARCH_VDD, SEARCH_TEMP, SEARCH_HS)}
 set code = 0
 foreach bit 16 8 4 2 1
-  let trial = $code + $bit
-  alterparam vdd = {SEARCH_VDD}
-  alterparam hs = {SEARCH_HS}
-  alterparam code = $&trial
-  alterparam step = {STEP}
-  reset
-  option temp = {SEARCH_TEMP}
-  op
-  let up = i(vsensea) - i(vsenseb)
-  set up = "$&up"
-  alterparam step = {-STEP}
-  reset
-  option temp = {SEARCH_TEMP}
-  op
-  let down = i(vsensea) - i(vsenseb)
-  let response = $up - down
-  echo "step $&trial response $&response"
-  if response > {threshold:.6e}
-    set code = "$&trial"
-  end
+let trial = $code + $bit
+{set_code("trial")}
+alter iina dc = {step:.6e}
+alter iinb dc = {step:.6e}
+op
+let up = i(vsensea) - i(vsenseb)
+set up = "$&up"
+alter iina dc = {-step:.6e}
+alter iinb dc = {-step:.6e}
+op
+let down = i(vsensea) - i(vsenseb)
+let response = $up - down
+echo "step $&trial response $&response"
+if response > {threshold:.6e}
+set code = "$&trial"
+end
 end
 echo "trim_code = $code"
 
-alterparam vdd = {vdd}
-alterparam hs = {hs}
-alterparam step = 0
+{set_conditions(vdd, temp, hs)}
+alter iina dc = 0
+alter iinb dc = 0
 foreach held $code {MIDSCALE}
-  alterparam code = $held
-  alterparam acd = 1
-  alterparam acm = 0
-  reset
-  option temp = {temp}
-  ac lin 1 100k 100k
-  let gain = i(vsensea) - i(vsenseb)
-  let gain_re = real(gain)
-  let gain_im = imag(gain)
-  echo "differential $held $&gain_re $&gain_im"
-  alterparam acd = 0
-  alterparam acm = 1
-  reset
-  option temp = {temp}
-  ac lin 1 100k 100k
-  let gain = i(vsensea) - i(vsenseb)
-  let gain_re = real(gain)
-  let gain_im = imag(gain)
-  echo "common $held $&gain_re $&gain_im"
-end
+{set_code("$held")}
+{held_code_runs()}end
 .endc
 .end
 """
@@ -176,7 +201,7 @@ def run(args):
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / "trim.sp"
     path.write_text(deck(Path(args.header).resolve(), Path(args.netlist).resolve(),
-                         top_level(args.top),
+                         top_level(args.top, args.netlist),
                          args.vdd, args.temp, args.hs))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir,
                             capture_output=True, text=True)
@@ -198,14 +223,14 @@ def main(argv=None):
     parser.add_argument("--dir", default=env.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=env.get("SIGNOFF_VDD"))
     parser.add_argument("--temp", type=float, default=env.get("SIGNOFF_TEMP"))
-    parser.add_argument("--hs", type=int, default=env.get("SIGNOFF_HS"))
+    parser.add_argument("--hs", type=lambda text: int(float(text)), default=env.get("SIGNOFF_HS"))
     args = parser.parse_args(argv)
     for name in ("header", "netlist", "dir", "vdd", "temp", "hs"):
         if getattr(args, name) is None:
             parser.error(f"--{name} (or its SIGNOFF_ variable) is required")
     try:
         result = run(args)
-    except (RuntimeError, ValueError) as error:
+    except (RuntimeError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -1,0 +1,183 @@
+Design review
+=============
+
+The plan was read before design work by reviewers with no part in it, who
+worked concrete cases by hand against the kit's model parameters. The table
+holds each fault that they could show, how the plan was changed, and what in
+this project covers it now. A second reading of the changed plan added the
+cases R1 to R3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With 40 um2 alpha devices and 400 um2 beta devices the threshold term
+       of A_cd is 0.94 to 1.07 % (one sigma) in the low-power range. A
+       truncating search adds up to 0.39 %, and the worst of 30 samples
+       reaches 39.4 dB.
+     - serious
+     - Degenerated first group, second group of 1200 um2 or more per device,
+       a rounding search and a budget at 3.5 sigma.
+     - Row cmrr (trim bench, 30 samples, every corner, both ranges). The
+       200-sample run outside CI has not been run yet and is on the pending
+       list.
+   * - DR2
+     - One code for each range breaks the single trim. With plain mirrors a
+       low-power code used at high speed and 125 C leaves about 1.4 %
+       (37 dB).
+     - serious
+     - First-group legs with rppd degeneration of four sections, three of
+       them bypassed at high speed, so the error is set by resistor ratios.
+       One code from the low-power search at 27 C and 3.3 V.
+     - The trim bench finds the code at hs = 0 and holds it in the hs = 1
+       runs of rows cmrr and cmrr_own_code.
+   * - DR3
+     - A configuration of kind models runs no DRC, LVS or extraction, so
+       the drawn core would never be checked.
+     - serious
+     - The core gets its own configuration of kind analog.
+     - Not built yet. The drawn core and its configuration are on the
+       pending list.
+   * - DR4
+     - An alpha mirror at 0.6 V overdrive leaves M1 in triode at ss_125_3v0
+       and 1.45 I_B, which halves gm1 and takes the bandwidth below 100 MHz.
+     - serious
+     - Alpha overdrive of about 0.3 V plus 0.25 V of degeneration, M7 in
+       moderate inversion, headroom checked at both slow corners.
+     - ``make headroom`` prints VDS - Vdsat of every transistor at
+       ss_m40_3v0 and ss_125_3v0, at rest and at the 1.45 I_B peaks. Rows
+       function and bandwidth_hs run at ss_125_3v0.
+   * - DR5
+     - A top level that joins the M7 gate to the input inside the
+       subcircuit can only be probed on a copy, so the phase margin could be
+       met on a netlist that is not the product.
+     - minor
+     - loumir_open brings out FBA and FBB, and loumir only joins them to the
+       inputs.
+     - Loop bench on loumir_open.
+   * - DR6
+     - An AC current into an output with its 1 kOhm load attached reads the
+       load (999.0 Ohm for a 1 MOhm output).
+     - minor
+     - Each output is held at VDD/2 by a voltage source with 1 V AC and no
+       load.
+     - Impedance bench and its measurement tests on a stand-in of known
+       impedance (tests/test_benches.py).
+   * - DR7
+     - 1.2 V logic gives a trim switch 0.6 V of gate drive at the slow
+       corner, so every code acts as code 0.
+     - minor
+     - Trim and range pins swing from VSS to VDD, driven through the host's
+       level shifters. The testbench drives them at VDD levels.
+     - The d_cosim run of the search logic is not built yet and is on the
+       pending list.
+   * - DR8
+     - A one-LSB segment at the same length as a 400 um2 device is about
+       0.33 um wide, and the width offset makes the midscale step 1.5 LSB.
+     - minor
+     - One unit device of 8 LSB for the whole second group. The 4, 2 and
+       1 LSB segments are 2, 4 and 8 units in series.
+     - The trim array is built that way. The core's trim-span row and the
+       model's extracted weights are not built yet.
+   * - DR9
+     - About 120 CPU-minutes of benches, and a fault judged on row cmrr
+       would rerun all 300 trim runs.
+     - minor
+     - Faults are aimed at short benches, and CI prints the time of each
+       bench.
+     - ``make test`` prints the summed ngspice time of each bench after the
+       sign-off run.
+   * - DR10
+     - A truncating sign search leaves up to 0.39 %, and 19 % of samples
+       miss 50 dB.
+     - minor
+     - Each bit is decided against half an LSB of the expected response.
+     - Stretch row cmrr_own_code and the search's known-answer tests.
+   * - DR11
+     - The mismatch of the two tester step sources reads as common-mode
+       gain (0.5 % of mismatch at a 10 % step is 1.3 LSB).
+     - minor
+     - A step of 40 % of I_B, and the production procedure swaps the two
+       sources and adds the readings.
+     - Not built yet. The datasheet and the search logic's mismatched-source
+       case are on the pending list.
+   * - DR12
+     - IREF entered a cascode whose gate is made from VDD, so at the start
+       of the ramp the pin is driven toward 100 V.
+     - minor
+     - IREF enters a plain diode-connected NMOS.
+     - Startup bench, with IREF present before the supply ramp.
+   * - DR13
+     - The length spread is drawn once for each instance, the bypass
+       switch's spread is never seen by the low-power search, and the search
+       read a one-sided step. Total 0.275 %, worst case 38.7 dB.
+     - serious
+     - Each first-group device and bypass switch from at least eight
+       instances, switches of 30 Ohm or less, a symmetric step of
+       +-20 % of I_B, second group of 1200 um2 or more.
+     - Row cmrr. The block runs of each residual-budget term are recorded
+       in the trim budget note where they have been run.
+   * - DR14
+     - With 0.49 V of resistor drop and the n-well at VDD, M1 keeps 0.25 to
+       0.3 V at ss_125_3v0 and 1.45 I_B, and the output stack needs 1.40 V
+       from VDD.
+     - serious
+     - A drop of about 0.25 V, the n-well held at the sources' potential by
+       a replica, VBPC from a replica leg, output cascodes of 0.2 V Vdsat or
+       less, compliance of 1.25 V to VDD - 1.3 V.
+     - ``make headroom`` at both slow corners at 1.45 I_B, and row function
+       at ss_125_3v0.
+   * - DR15
+     - The degenerated diode looks like 1/gm + n R with n of about 1.37, so
+       the M17 pole is 196 MHz rather than 250 MHz.
+     - minor
+     - The pole table uses 1/gm + n V_R/I, and the diode node is held to
+       0.4 pF.
+     - Bandwidth rows. The D-node capacitance of the extracted core is not
+       built yet.
+   * - DR16
+     - Half an LSB (about 49 nA at low power) is below ngspice's default
+       tolerance, and the sign of the decision was not defined.
+     - minor
+     - The search keeps a bit while the response exceeds -1/2 LSB, reads
+       DC operating points with RELTOL 1e-6, VNTOL 1 nV and ABSTOL 1 fA, and
+       defines every current as positive into its pin.
+     - Known-answer tests of the search at planted offsets of +-0.4 and
+       +-0.6 LSB (tests/test_trim.py).
+   * - R1
+     - Every acceptance row runs on the schematic core with estimated wire
+       loads. A drawn resistor array that brings the M17 diode node to
+       1.2 pF would take the high-speed bandwidth below 100 MHz while DRC,
+       LVS and the trim span still pass.
+     - serious
+     - Once the core is drawn, every loumir deck uses its extracted netlist
+       without the core's estimated wire loads, and the D-node capacitance
+       gets a row of its own.
+     - Not built yet. Every row stands on the pending list as run on the
+       schematic.
+   * - R2
+     - With currents taken out of the outputs, the output at +20 % minus the
+       output at -20 % rises with the code, so the rule "keep while the
+       response exceeds -1/2 LSB" walks a matched part to code 31.
+     - serious
+     - One definition everywhere: every current is positive into its pin,
+       and the response is the differential output at +20 % minus the one
+       at -20 %, which falls as the code rises.
+     - The trim bench and its known-answer tests. The search logic and the
+       datasheet procedure are not built yet and must use the same
+       definition.
+   * - R3
+     - The model's trim weights come from the same trim netlist as the
+       transistor runs, so a segment of the wrong weight (4 and 2 LSB
+       swapped) passes the model row and leaves up to 0.94 %.
+     - serious
+     - A row in the core's own configuration holds each segment's measured
+       weight to its binary design value, and the planted trim-weight fault
+       aims at that row.
+     - Not built yet. The row and the fault are on the pending list.
