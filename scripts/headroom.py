@@ -19,7 +19,7 @@ CASES = {
     "dm_peak": (-0.45, 0.45),
     "cm_peak": (-0.45, -0.45),
 }
-SWITCH = re.compile(r"sw|switch|bypass|inv", re.IGNORECASE)
+LOGIC_NETS = {"hs", "hsb", "trim4", "trim3", "trim2", "trim1", "trim0"}
 OFF_CURRENT = 1e-9
 
 
@@ -41,6 +41,51 @@ def corner_lines(name):
     return lines
 
 
+KIT_MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def subcircuits(path, found=None):
+    """Instances of each subcircuit in a netlist and the files it includes."""
+    found = {} if found is None else found
+    current = None
+    comment = ""
+    for line in Path(path).read_text().splitlines():
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0].startswith("*"):
+            comment = line.lower()
+            continue
+        if fields[0] == ".include":
+            subcircuits(Path(path).parent / line.split()[1], found)
+        elif fields[0] == ".subckt":
+            current = found.setdefault(fields[1], [])
+        elif fields[0].startswith(".ends"):
+            current = None
+        elif current is not None and fields[0].startswith("x"):
+            nodes = [field for field in fields[1:] if "=" not in field]
+            current.append((fields[0], nodes[-1], nodes[:-1], "triode" in comment))
+        comment = ""
+    return found
+
+
+def transistors(top="loumir", prefix="xdut", found=None):
+    """ngspice names of every kit MOS below an instance of the top level, with its role.
+
+    A device whose gate is a logic net is a switch, and one whose comment says
+    triode is used as a resistor; neither is held to Vdsat + 100 mV.
+    """
+    found = subcircuits(ROOT / "ip" / "loumir.spice") if found is None else found
+    names = {}
+    for instance, model, nodes, triode in found[top]:
+        path = f"{prefix}.{instance}"
+        if model in KIT_MOS:
+            names[f"n.{path}.n{model}"] = "switch" if nodes[1] in LOGIC_NETS else "triode" if triode else ""
+        elif model in found:
+            names.update(transistors(model, path, found))
+    return names
+
+
 def deck(corner, hs, share_a, share_b):
     return "\n".join([
         "headroom operating point",
@@ -59,35 +104,30 @@ def deck(corner, hs, share_a, share_b):
         "xdut vdd 0 ina inb outa outb iref hs trim4 trim3 trim2 trim1 trim0 loumir",
         ".control",
         "op",
-        "show n : vds vdss ids",
+        *(f"print @{name}[vds] @{name}[vdss] @{name}[ids]" for name in transistors()),
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def parse_show(text):
-    """Reads ngspice's 'show' columns into {device: {vds, vdss, ids}}; devices without these are left out."""
+PRINTED = re.compile(r"^@(\S+)\[(vds|vdss|ids)\]\s*=\s*(\S+)$")
+
+
+def parse_print(text, expected):
+    """Reads ngspice's 'print @device[param]' lines; every expected device needs all three."""
     devices = {}
-    names = []
     for line in text.splitlines():
-        fields = line.split()
-        if not fields:
-            names = []
-            continue
-        if fields[0] == "device":
-            names = fields[1:]
-            continue
-        if names and fields[0] in ("vds", "vdss", "ids"):
-            if len(fields) != len(names) + 1:
-                raise ValueError(f"garbled show line: {line.strip()}")
-            for name, value in zip(names, fields[1:]):
-                if set(value) == {"?"}:
-                    continue
-                devices.setdefault(name, {})[fields[0]] = float(value)
-    devices = {name: values for name, values in devices.items() if len(values) == 3}
-    if not devices:
-        raise ValueError("no transistor in the ngspice output")
-    return devices
+        match = PRINTED.match(line.strip())
+        if match:
+            name, parameter, value = match.groups()
+            try:
+                devices.setdefault(name, {})[parameter] = float(value)
+            except ValueError:
+                raise ValueError(f"garbled value: {line.strip()}") from None
+    missing = [name for name in expected if len(devices.get(name, {})) != 3]
+    if missing or not expected:
+        raise ValueError(f"no operating point for {len(missing)} transistors, first {missing[:1]}")
+    return {name: devices[name] for name in expected}
 
 
 def simulate(corner, hs, case, workdir):
@@ -99,26 +139,27 @@ def simulate(corner, hs, case, workdir):
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, capture_output=True, text=True, env=environment)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed at {corner} hs={hs} {case}: {result.stdout[-1500:]}{result.stderr[-1500:]}")
-    return parse_show(result.stdout)
+    return parse_print(result.stdout, transistors())
 
 
 def short_name(device):
     return device.removeprefix("n.").rsplit(".", 1)[0]
 
 
-def table(corner, hs, results):
+def table(corner, hs, results, roles):
     names = sorted(results["rest"], key=short_name)
     lines = [f"{corner}, hs = {hs}: VDS - Vdsat in mV (rest, differential peak, common-mode peak)"]
     worst = None
     for name in names:
         margins = [1e3 * (results[case][name]["vds"] - results[case][name]["vdss"]) for case in CASES]
         off = all(abs(results[case][name]["ids"]) < OFF_CURRENT for case in CASES)
-        switch = bool(SWITCH.search(name)) or off
-        note = "off" if off else "switch" if SWITCH.search(name) else ("LOW" if min(margins) < 100 else "")
+        role = roles.get(name, "")
+        switch = bool(role) or off
+        note = "off" if off else role if role else ("LOW" if min(margins) < 100 else "")
         lines.append(f"  {short_name(name):40s} " + " ".join(f"{margin:8.0f}" for margin in margins) + f"  {note}")
         if not switch and (worst is None or min(margins) < worst[1]):
             worst = (short_name(name), min(margins))
-    lines.append(f"  worst non-switch device: {worst[0]} at {worst[1]:.0f} mV")
+    lines.append(f"  worst device in saturation: {worst[0]} at {worst[1]:.0f} mV")
     return "\n".join(lines), worst
 
 
@@ -128,11 +169,13 @@ def main(argv=None):
     parser.add_argument("--hs", action="append", type=int, choices=(0, 1))
     args = parser.parse_args(argv)
     failures = 0
+    print("Generated by scripts/headroom.py (make headroom): operating points of the schematic with "
+          "estimated wire loads, outputs loaded by 1 kOhm to VDD/2.")
     with tempfile.TemporaryDirectory() as workdir:
         for corner in args.corner:
             for hs in args.hs or (1, 0):
                 results = {case: simulate(corner, hs, case, workdir) for case in CASES}
-                text, worst = table(corner, hs, results)
+                text, worst = table(corner, hs, results, transistors())
                 print(text)
                 failures += worst[1] < 100
     print(f"headroom: {failures} corner and range combinations below Vdsat + 100 mV")

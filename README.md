@@ -1,0 +1,70 @@
+# Loumir
+
+Loumir is a fully differential current buffer for the current-mode input of a sensor chip in IHP SG13G2, built from sg13_hv devices on a 3.0 to 3.6 V supply. Each input is a regulated common-gate stage that holds its pad at one gate-source voltage. Two groups of current mirrors copy the differential current to a pair of high-impedance outputs with a gain of one and subtract the common-mode current by feedforward. A 5-bit trim on side a's subtracting mirror cancels the mismatch of all mirrors at once, and one code, found at 27 C and 3.3 V in the low-power range, is held at every corner in both ranges. The HS pin switches every bias current by four between the high-speed and the low-power range.
+
+```
+            VDD
+             |
+     +-------+-------------------------------------------+
+     |  cmff_core                                         |
+     |   first group: M17 diode -> M3 (alpha)  -> OUTA    |
+     |                           -> M5 (alpha/2)-+        |
+     |                M18 diode -> M4 (alpha)  -> OUTB    |
+     |                           -> M6 (alpha/2)-+-> GN   |
+     |   second group: M13 diode at GN -> M11 + trim -> OUTA
+     |                                 -> M12       -> OUTB
+     +------^----------------------^-------------^--------+
+            | DA                   | DB          | TRIM4..0
+     +------+------+        +------+------+
+     | rgc (a)     |        | rgc (b)     |      biasgen: IREF, HS ->
+     | M1, M7, M9, |        | M2 side     |      VBN, VBNC, VBP, HSB
+     | sink M15    |        |             |
+     +------^------+        +------^------+
+            INA                    INB
+```
+
+## Results
+
+Every figure is from the schematic view, with the kit's junction areas and estimated wire loads on the nets between blocks, and names the bench and corner that produced it. The whole table is produced by `make test` (sign-off run) or `make sim` (typical corner only).
+
+RESULTS_TABLE
+
+Rows not met and parts not built yet stand in `signoff/pending`, each with its reason.
+
+## Set-up
+
+```
+apt-get install -y make python3-venv && python3 -m pip install -r requirements.txt
+make test
+```
+
+`make test` runs the measurement tests (pytest) and then `signoff run` on each configuration in `signoff/`. The project needs the `signoff` command, the sign-off tool installed on the design machines, which runs the benches at every corner and mismatch sample and holds each figure to the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While unmet rows or unbuilt parts stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`. CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
+
+## Pins
+
+| Pin | Type | Description |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| INA, INB | current input | held at one VGS of M7, 0.6 to 0.9 V over corners and ranges |
+| OUTA, OUTB | current output | compliance from 1.25 V to VDD - 1.3 V |
+| IREF | bias input | 10 uA sunk into the pin |
+| HS | logic input | 1 selects the high-speed range, 0 the low-power range |
+| TRIM4 to TRIM0 | logic input | trim code, 16 is midscale |
+
+Logic inputs are static and swing from VSS to VDD. Every current is counted positive into its pin. The differential gain is +1, so current pushed into INA comes out as current pushed into OUTA.
+
+## Trim
+
+The trim search steps the common-mode input current by +20 % and then -20 % of I_B in the low-power range at 27 C and 3.3 V. Its response is the differential output current (OUTA minus OUTB, into the pins) at +20 % minus the one at -20 %. The response falls by 0.4 I_B/256 for each code step, and the search keeps a bit, from TRIM4 down, while the response exceeds minus half of that step. The code is thus rounded, and the residual is at most half an LSB (0.2 %). The bench `benches/trim.py` runs this search and then the held-code AC at 100 kHz in one ngspice run for each corner, range and mismatch sample.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| ip/ | one hand-written SPICE file a block, and the top level `loumir.spice` |
+| benches/ | the product benches (ngspice decks), their fixture and the trim search |
+| benches/blocks/ | block benches used while sizing, one corner each |
+| signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
+| scripts/ | the headroom table and the bench time report |
+| tests/ | measurement tests on behavioural stand-ins, and the planted faults |
+| doc/ | design notes, design review, headroom table |
