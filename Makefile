@@ -9,7 +9,7 @@ CORNER ?= tt
 
 sim:
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/loumir.toml $$bench --corner $(CORNER) --samples 0 | grep -v '^row ' || exit 1; \
+	  signoff sim signoff/loumir.toml $$bench --corner $(CORNER) --samples 0 --at hs=0,1 | grep -v '^row ' || exit 1; \
 	done
 
 corners:
