@@ -16,22 +16,26 @@ XM23_6 T17_3 HSB VDD VDD sg13_hv_pmos w=20u l=0.4u
 XM23_7 T17_3 HSB VDD VDD sg13_hv_pmos w=20u l=0.4u
 XM23_8 T17_3 HSB VDD VDD sg13_hv_pmos w=20u l=0.4u
 * vgt 0.3 v at 15.6 ua, 16 instances average the length spread
-XM17_1 DA DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM17_2 DA DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM17_3 DA DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM17_4 DA DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM17_5 DA DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM17_6 DA DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM17_7 DA DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM17_8 DA DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM17_9 DA DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM17_10 DA DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM17_11 DA DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM17_12 DA DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM17_13 DA DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM17_14 DA DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM17_15 DA DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM17_16 DA DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM17_1 N17 DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM17_2 N17 DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM17_3 N17 DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM17_4 N17 DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM17_5 N17 DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM17_6 N17 DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM17_7 N17 DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM17_8 N17 DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM17_9 N17 DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM17_10 N17 DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM17_11 N17 DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM17_12 N17 DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM17_13 N17 DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM17_14 N17 DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM17_15 N17 DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM17_16 N17 DA S17 VNW sg13_hv_pmos w=4.5u l=0.5u
+* the cascode leaves saturation below about 0.9 i_b at ss_125_3v0 and 0.6 i_b at ss_m40_3v0,
+* where m17 takes back part of its old vds.
+* copy of m19, so the m17 drain sits with the m3 drain
+XM52 DA VBPC N17 VDD sg13_hv_pmos w=200u l=0.5u ng=20
 
 * side a output leg
 * same section as the diode leg
@@ -65,15 +69,15 @@ XM3_13 D3 DA S3 VNW sg13_hv_pmos w=4.5u l=0.5u
 XM3_14 D3 DA S3 VNW sg13_hv_pmos w=4.5u l=0.5u
 XM3_15 D3 DA S3 VNW sg13_hv_pmos w=4.5u l=0.5u
 XM3_16 D3 DA S3 VNW sg13_hv_pmos w=4.5u l=0.5u
-* vdss 0.24 v at 1.45 ib, ss 125 c
+* vdss 0.25 v at 1.45 ib, ss 125 c
 XM19 OUTA VBPC D3 VDD sg13_hv_pmos w=200u l=0.5u ng=20
 
 * side a half leg
-* 2 kohm section for the same drop at half current
-XR5_1 VDD T5_1 VSS rppd w=4u l=30.5u
-XR5_2 T5_1 T5_2 VSS rppd w=4u l=30.5u
-XR5_3 T5_2 T5_3 VSS rppd w=4u l=30.5u
-XR5_4 T5_3 S5 VSS rppd w=4u l=30.5u
+* 2 kohm section for the same drop at half current, l trimmed for an exact 2:1
+XR5_1 VDD T5_1 VSS rppd w=4u l=30.58u
+XR5_2 T5_1 T5_2 VSS rppd w=4u l=30.58u
+XR5_3 T5_2 T5_3 VSS rppd w=4u l=30.58u
+XR5_4 T5_3 S5 VSS rppd w=4u l=30.58u
 * 8 x 10u gives 60 ohm at 27 c
 XM27_1 T5_3 HSB VDD VDD sg13_hv_pmos w=10u l=0.4u
 XM27_2 T5_3 HSB VDD VDD sg13_hv_pmos w=10u l=0.4u
@@ -83,17 +87,17 @@ XM27_5 T5_3 HSB VDD VDD sg13_hv_pmos w=10u l=0.4u
 XM27_6 T5_3 HSB VDD VDD sg13_hv_pmos w=10u l=0.4u
 XM27_7 T5_3 HSB VDD VDD sg13_hv_pmos w=10u l=0.4u
 XM27_8 T5_3 HSB VDD VDD sg13_hv_pmos w=10u l=0.4u
-* the drain goes straight to the gn diode, which moves by millivolts only. its vds offset from m17
-* shifts alpha5 + alpha6, which multiplies only the small beta mismatch, so a cascode would buy nothing.
 * alpha/2, eight units of m17
-XM5_1 GN DA S5 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM5_2 GN DA S5 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM5_3 GN DA S5 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM5_4 GN DA S5 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM5_5 GN DA S5 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM5_6 GN DA S5 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM5_7 GN DA S5 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM5_8 GN DA S5 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM5_1 N5 DA S5 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM5_2 N5 DA S5 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM5_3 N5 DA S5 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM5_4 N5 DA S5 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM5_5 N5 DA S5 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM5_6 N5 DA S5 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM5_7 N5 DA S5 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM5_8 N5 DA S5 VNW sg13_hv_pmos w=4.5u l=0.5u
+* half of m19 at half the current
+XM54 GN VBPC N5 VDD sg13_hv_pmos w=100u l=0.5u ng=10
 
 * side b diode leg
 * 1 kohm section of 980 um2, ratio spread 0.05 % between ranges
@@ -111,22 +115,24 @@ XM24_6 T18_3 HSB VDD VDD sg13_hv_pmos w=20u l=0.4u
 XM24_7 T18_3 HSB VDD VDD sg13_hv_pmos w=20u l=0.4u
 XM24_8 T18_3 HSB VDD VDD sg13_hv_pmos w=20u l=0.4u
 * vgt 0.3 v at 15.6 ua, 16 instances average the length spread
-XM18_1 DB DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM18_2 DB DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM18_3 DB DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM18_4 DB DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM18_5 DB DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM18_6 DB DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM18_7 DB DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM18_8 DB DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM18_9 DB DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM18_10 DB DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM18_11 DB DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM18_12 DB DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM18_13 DB DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM18_14 DB DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM18_15 DB DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM18_16 DB DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM18_1 N18 DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM18_2 N18 DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM18_3 N18 DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM18_4 N18 DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM18_5 N18 DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM18_6 N18 DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM18_7 N18 DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM18_8 N18 DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM18_9 N18 DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM18_10 N18 DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM18_11 N18 DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM18_12 N18 DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM18_13 N18 DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM18_14 N18 DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM18_15 N18 DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM18_16 N18 DB S18 VNW sg13_hv_pmos w=4.5u l=0.5u
+* copy of m20, so the m18 drain sits with the m4 drain
+XM53 DB VBPC N18 VDD sg13_hv_pmos w=200u l=0.5u ng=20
 
 * side b output leg
 * same section as the diode leg
@@ -160,15 +166,15 @@ XM4_13 D4 DB S4 VNW sg13_hv_pmos w=4.5u l=0.5u
 XM4_14 D4 DB S4 VNW sg13_hv_pmos w=4.5u l=0.5u
 XM4_15 D4 DB S4 VNW sg13_hv_pmos w=4.5u l=0.5u
 XM4_16 D4 DB S4 VNW sg13_hv_pmos w=4.5u l=0.5u
-* vdss 0.24 v at 1.45 ib, ss 125 c
+* vdss 0.25 v at 1.45 ib, ss 125 c
 XM20 OUTB VBPC D4 VDD sg13_hv_pmos w=200u l=0.5u ng=20
 
 * side b half leg
-* 2 kohm section for the same drop at half current
-XR6_1 VDD T6_1 VSS rppd w=4u l=30.5u
-XR6_2 T6_1 T6_2 VSS rppd w=4u l=30.5u
-XR6_3 T6_2 T6_3 VSS rppd w=4u l=30.5u
-XR6_4 T6_3 S6 VSS rppd w=4u l=30.5u
+* 2 kohm section for the same drop at half current, l trimmed for an exact 2:1
+XR6_1 VDD T6_1 VSS rppd w=4u l=30.58u
+XR6_2 T6_1 T6_2 VSS rppd w=4u l=30.58u
+XR6_3 T6_2 T6_3 VSS rppd w=4u l=30.58u
+XR6_4 T6_3 S6 VSS rppd w=4u l=30.58u
 * 8 x 10u gives 60 ohm at 27 c
 XM28_1 T6_3 HSB VDD VDD sg13_hv_pmos w=10u l=0.4u
 XM28_2 T6_3 HSB VDD VDD sg13_hv_pmos w=10u l=0.4u
@@ -179,49 +185,61 @@ XM28_6 T6_3 HSB VDD VDD sg13_hv_pmos w=10u l=0.4u
 XM28_7 T6_3 HSB VDD VDD sg13_hv_pmos w=10u l=0.4u
 XM28_8 T6_3 HSB VDD VDD sg13_hv_pmos w=10u l=0.4u
 * alpha/2, eight units of m18
-XM6_1 GN DB S6 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM6_2 GN DB S6 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM6_3 GN DB S6 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM6_4 GN DB S6 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM6_5 GN DB S6 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM6_6 GN DB S6 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM6_7 GN DB S6 VNW sg13_hv_pmos w=4.5u l=0.5u
-XM6_8 GN DB S6 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM6_1 N6 DB S6 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM6_2 N6 DB S6 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM6_3 N6 DB S6 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM6_4 N6 DB S6 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM6_5 N6 DB S6 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM6_6 N6 DB S6 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM6_7 N6 DB S6 VNW sg13_hv_pmos w=4.5u l=0.5u
+XM6_8 N6 DB S6 VNW sg13_hv_pmos w=4.5u l=0.5u
+* half of m20 at half the current
+XM55 GN VBPC N6 VDD sg13_hv_pmos w=100u l=0.5u ng=10
 
 * second group diode
+* m13 drain level shift
+* the diode current drops 0.35 v at high speed and 0.26 v at low power, which puts
+* the m13 drain near xa, so that m11 and m12 see the same vds as their diode.
+* 1.4 kohm sections, switched like the first group
+XR13_1 GN T13_1 VSS rppd w=4u l=21.5u
+XR13_2 T13_1 T13_2 VSS rppd w=4u l=21.5u
+XR13_3 T13_2 D13 VSS rppd w=4u l=21.5u
+* 40u for about 45 ohm, 11 mv at i_b
+XM56 T13_1 HS D13 VSS sg13_hv_nmos w=40u l=0.45u ng=4
+
 * 8 lsb unit of 37.5 um2, vgt 0.5 v at 7.8 ua
-XM13_1 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_2 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_3 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_4 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_5 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_6 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_7 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_8 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_9 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_10 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_11 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_12 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_13 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_14 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_15 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_16 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_17 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_18 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_19 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_20 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_21 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_22 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_23 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_24 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_25 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_26 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_27 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_28 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_29 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_30 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_31 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
-XM13_32 GN GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_1 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_2 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_3 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_4 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_5 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_6 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_7 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_8 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_9 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_10 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_11 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_12 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_13 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_14 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_15 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_16 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_17 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_18 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_19 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_20 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_21 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_22 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_23 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_24 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_25 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_26 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_27 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_28 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_29 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_30 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_31 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
+XM13_32 D13 GN VSS VSS sg13_hv_nmos w=5u l=7.5u
 
 * side b subtracting copy
 * beta = 1, 32 units
@@ -320,7 +338,7 @@ XM35 F30 VBNC N35 VSS sg13_hv_nmos w=10u l=1u
 XM36 N35 VBN VSS VSS sg13_hv_nmos w=10u l=2u
 * the shunt sits in triode with only the 0.25 v drop across it. with c1, its low gm holds the
 * loop above 65 degrees of phase margin against c2 and the well capacitance.
-* w/l of 2 for a low gm
+* w/l of 2 for a low gm in triode
 XM31 VNW F30 VDD VDD sg13_hv_pmos w=4u l=2u
 * 1.35 pf
 XC1 F30 VDD cap_cmim w=30u l=30u
@@ -328,7 +346,8 @@ XC1 F30 VDD cap_cmim w=30u l=30u
 XC2 VNW VDD cap_cmim w=20u l=20u
 
 * pmos cascode bias
-* three 20 kohm units a section, so m3 keeps one extra drop of headroom in both ranges
+* three 20 kohm units at high speed, so m3 keeps one extra drop of headroom. eleven at low
+* power, where the smaller vdsat of m3 leaves room to lift the m52 and m53 drains.
 XR37_1 VDD T37_1 VSS rppd w=1u l=76.7u
 XR37_2 T37_1 T37_2 VSS rppd w=1u l=76.7u
 XR37_3 T37_2 T37_3 VSS rppd w=1u l=76.7u
@@ -339,14 +358,13 @@ XR37_7 T37_6 T37_7 VSS rppd w=1u l=76.7u
 XR37_8 T37_7 T37_8 VSS rppd w=1u l=76.7u
 XR37_9 T37_8 T37_9 VSS rppd w=1u l=76.7u
 XR37_10 T37_9 T37_10 VSS rppd w=1u l=76.7u
-XR37_11 T37_10 T37_11 VSS rppd w=1u l=76.7u
-XR37_12 T37_11 S37 VSS rppd w=1u l=76.7u
+XR37_11 T37_10 S37 VSS rppd w=1u l=76.7u
 * 1.8 kohm against the 60 kohm section
-XM39 T37_9 HSB VDD VDD sg13_hv_pmos w=2.7u l=0.4u
+XM39 T37_8 HSB VDD VDD sg13_hv_pmos w=2.7u l=0.4u
 * twice the m29 width, deep in triode under m38
 XM37 D37 VBPC S37 VNW sg13_hv_pmos w=7.2u l=0.5u
-* near the m19 density, so its vgs tracks m19
-XM38 VBPC VBPC D37 VDD sg13_hv_pmos w=6u l=0.5u
+* m19 density at i_u, so its vgs tracks m19 and m52
+XM38 VBPC VBPC D37 VDD sg13_hv_pmos w=10u l=0.5u
 * unit nc
 XM40 VBPC VBNC N40 VSS sg13_hv_nmos w=10u l=1u
 * unit n
@@ -364,15 +382,14 @@ XM43 T42_3 HSB VDD VDD sg13_hv_pmos w=8u l=0.4u
 XM42 VBNC2 G29 S42 VNW sg13_hv_pmos w=3.6u l=0.5u
 * m21 density at i_u
 XM44 VBNC2 VBNC2 S44 VSS sg13_hv_nmos w=4u l=0.5u
+* in triode, sets xa near vdsat + 0.3 v at tt
+XM45 S44 VBNC2 S45 VSS sg13_hv_nmos w=4u l=7.5u
 * 20 kohm units switched like the first group, adding a drop that does not change with range
-XR45_1 S44 T45_1 VSS rppd w=1u l=76.7u
+XR45_1 S45 T45_1 VSS rppd w=1u l=76.7u
 XR45_2 T45_1 T45_2 VSS rppd w=1u l=76.7u
 XR45_3 T45_2 T45_3 VSS rppd w=1u l=76.7u
-XR45_4 T45_3 D45 VSS rppd w=1u l=76.7u
-* this leg sits near vss, so its range switch is an nmos driven by hs.
-* 300 ohm against a 20 kohm section
-XM46 S44 HS T45_3 VSS sg13_hv_nmos w=2u l=0.45u
-* half a unit, puts xa near vdsat + 0.25 v at tt
-XM45 D45 VBNC2 VSS VSS sg13_hv_nmos w=2.5u l=7.5u
+XR45_4 T45_3 VSS VSS rppd w=1u l=76.7u
+* source on vss for full gate drive, 0.7 kohm against the 60 kohm it bypasses
+XM46 T45_1 HS VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 .ends cmff

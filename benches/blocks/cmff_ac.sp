@@ -38,6 +38,10 @@ iinb 0 DB dc 0 ac 0.5 180
 cwa DA 0 50f
 cwb DB 0 50f
 
+* the ideal sinks can drag the diode nodes far below vss while newton searches,
+* which stopped the op in the low-power range, so the search starts near the answer.
+.nodeset v(DA)=2.2 v(DB)=2.2
+
 xcore VDD 0 DA DB OUTA OUTB HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
 
 * loads

@@ -29,10 +29,13 @@ xbd VBNC VBNC bd 0 sg13_hv_nmos w=10u l=1u
 xbt bd VBNC 0 0 sg13_hv_nmos w=1.5u l=2u
 
 * m1 drains
-ida DA pa {ib}
-vpa pa 0 1
-idb DB pb {ib}
-vpb pb 0 1
+* common-gate stand-ins for m1. an ideal sink lets newton pull the diode node far
+* below vss, and the op then failed at ff_m40_3v6.
+xm1a DA VG1 SA 0 sg13_hv_nmos w=120u l=0.45u ng=12
+xm1b DB VG1 SB 0 sg13_hv_nmos w=120u l=0.45u ng=12
+vg1 VG1 0 1.6
+ida SA 0 {ib}
+idb SB 0 {ib}
 
 xcore VDD 0 DA DB OUTA OUTB HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
 
@@ -48,52 +51,27 @@ set ib_typ = $&ibv
 set side_a = ( 1.45 0.55 1.45 )
 set side_b = ( 1.45 0.55 0.55 )
 
-* margins are vds - vdss, a negative margin fails
+* margin is vds - vdss, a negative margin fails. switches and the
+* triode replicas m31, m37 and m45 are left out.
 foreach case 1 2 3
   let ia = $ib_typ*$side_a[$case]
   let ib = $ib_typ*$side_b[$case]
   alter ida dc=$&ia
   alter idb dc=$&ib
   op
-  echo m17 at $side_a[$case] ib, m18 at $side_b[$case] ib
-  print v(OUTA) v(OUTB) v(DA) v(xcore.xa)
-  let m17 = abs(@n.xcore.xcmff.xm17_1.nsg13_hv_pmos[vds]) - @n.xcore.xcmff.xm17_1.nsg13_hv_pmos[vdss]
-  let m18 = abs(@n.xcore.xcmff.xm18_1.nsg13_hv_pmos[vds]) - @n.xcore.xcmff.xm18_1.nsg13_hv_pmos[vdss]
-  let m3 = abs(@n.xcore.xcmff.xm3_1.nsg13_hv_pmos[vds]) - @n.xcore.xcmff.xm3_1.nsg13_hv_pmos[vdss]
-  let m4 = abs(@n.xcore.xcmff.xm4_1.nsg13_hv_pmos[vds]) - @n.xcore.xcmff.xm4_1.nsg13_hv_pmos[vdss]
-  let m5 = abs(@n.xcore.xcmff.xm5_1.nsg13_hv_pmos[vds]) - @n.xcore.xcmff.xm5_1.nsg13_hv_pmos[vdss]
-  let m6 = abs(@n.xcore.xcmff.xm6_1.nsg13_hv_pmos[vds]) - @n.xcore.xcmff.xm6_1.nsg13_hv_pmos[vdss]
-  let m19 = abs(@n.xcore.xcmff.xm19.nsg13_hv_pmos[vds]) - @n.xcore.xcmff.xm19.nsg13_hv_pmos[vdss]
-  let m20 = abs(@n.xcore.xcmff.xm20.nsg13_hv_pmos[vds]) - @n.xcore.xcmff.xm20.nsg13_hv_pmos[vdss]
-  let m29 = abs(@n.xcore.xcmff.xm29.nsg13_hv_pmos[vds]) - @n.xcore.xcmff.xm29.nsg13_hv_pmos[vdss]
-  let m30 = abs(@n.xcore.xcmff.xm30.nsg13_hv_pmos[vds]) - @n.xcore.xcmff.xm30.nsg13_hv_pmos[vdss]
-  let m38 = abs(@n.xcore.xcmff.xm38.nsg13_hv_pmos[vds]) - @n.xcore.xcmff.xm38.nsg13_hv_pmos[vdss]
-  let m42 = abs(@n.xcore.xcmff.xm42.nsg13_hv_pmos[vds]) - @n.xcore.xcmff.xm42.nsg13_hv_pmos[vdss]
-  let m13 = abs(@n.xcore.xcmff.xm13_1.nsg13_hv_nmos[vds]) - @n.xcore.xcmff.xm13_1.nsg13_hv_nmos[vdss]
-  let m12 = abs(@n.xcore.xcmff.xm12_1.nsg13_hv_nmos[vds]) - @n.xcore.xcmff.xm12_1.nsg13_hv_nmos[vdss]
-  let m11 = abs(@n.xcore.xcmff.xm11_1.nsg13_hv_nmos[vds]) - @n.xcore.xcmff.xm11_1.nsg13_hv_nmos[vdss]
-  let m11b4 = abs(@n.xcore.xtrim.xm11b4_1.nsg13_hv_nmos[vds]) - @n.xcore.xtrim.xm11b4_1.nsg13_hv_nmos[vdss]
-  let m21 = abs(@n.xcore.xcmff.xm21.nsg13_hv_nmos[vds]) - @n.xcore.xcmff.xm21.nsg13_hv_nmos[vdss]
-  let m22 = abs(@n.xcore.xcmff.xm22.nsg13_hv_nmos[vds]) - @n.xcore.xcmff.xm22.nsg13_hv_nmos[vdss]
-  let m44 = abs(@n.xcore.xcmff.xm44.nsg13_hv_nmos[vds]) - @n.xcore.xcmff.xm44.nsg13_hv_nmos[vdss]
-  let m33 = abs(@n.xcore.xcmff.xm33.nsg13_hv_nmos[vds]) - @n.xcore.xcmff.xm33.nsg13_hv_nmos[vdss]
-  let m34 = abs(@n.xcore.xcmff.xm34.nsg13_hv_nmos[vds]) - @n.xcore.xcmff.xm34.nsg13_hv_nmos[vdss]
-  let m35 = abs(@n.xcore.xcmff.xm35.nsg13_hv_nmos[vds]) - @n.xcore.xcmff.xm35.nsg13_hv_nmos[vdss]
-  let m36 = abs(@n.xcore.xcmff.xm36.nsg13_hv_nmos[vds]) - @n.xcore.xcmff.xm36.nsg13_hv_nmos[vdss]
-  let m40 = abs(@n.xcore.xcmff.xm40.nsg13_hv_nmos[vds]) - @n.xcore.xcmff.xm40.nsg13_hv_nmos[vdss]
-  let m41 = abs(@n.xcore.xcmff.xm41.nsg13_hv_nmos[vds]) - @n.xcore.xcmff.xm41.nsg13_hv_nmos[vdss]
-  print m17 m18 m3 m4 m5 m6 m19 m20 m29 m30 m38 m42
-  print m13 m12 m11 m11b4 m21 m22 m44 m33 m34 m35 m36 m40 m41
-
-  * switches and the two triode replicas, vds only
-  let m23 = abs(@n.xcore.xcmff.xm23_1.nsg13_hv_pmos[vds])
-  let m25 = abs(@n.xcore.xcmff.xm25_1.nsg13_hv_pmos[vds])
-  let m27 = abs(@n.xcore.xcmff.xm27_1.nsg13_hv_pmos[vds])
-  let m31 = abs(@n.xcore.xcmff.xm31.nsg13_hv_pmos[vds])
-  let m37 = abs(@n.xcore.xcmff.xm37.nsg13_hv_pmos[vds])
-  let m45 = abs(@n.xcore.xcmff.xm45.nsg13_hv_nmos[vds])
-  let m47 = abs(@n.xcore.xtrim.xm47.nsg13_hv_nmos[vds])
-  print m23 m25 m27 m31 m37 m45 m47
+  echo
+  echo "m17 at $side_a[$case] ib, m18 at $side_b[$case] ib"
+  let upper = v(VDD) - v(xcore.xcmff.d3) + @n.xcore.xcmff.xm19.nsg13_hv_pmos[vdss] + 0.1
+  let lower = v(xcore.xa) + @n.xcore.xcmff.xm21.nsg13_hv_nmos[vdss] + 0.1
+  echo "output compliance, vdd - $&upper to $&lower"
+  foreach dev xcmff.xm17_1 xcmff.xm52 xcmff.xm3_1 xcmff.xm19 xcmff.xm5_1 xcmff.xm54 xcmff.xm18_1 xcmff.xm53 xcmff.xm4_1 xcmff.xm20 xcmff.xm6_1 xcmff.xm55 xcmff.xm29 xcmff.xm30 xcmff.xm38 xcmff.xm42
+    let margin = abs(@n.xcore.{$dev}.nsg13_hv_pmos[vds]) - @n.xcore.{$dev}.nsg13_hv_pmos[vdss]
+    echo "$dev $&margin"
+  end
+  foreach dev xcmff.xm13_1 xcmff.xm11_1 xtrim.xm11b4_1 xcmff.xm12_1 xcmff.xm21 xcmff.xm22 xcmff.xm44 xcmff.xm33 xcmff.xm34 xcmff.xm35 xcmff.xm36 xcmff.xm40 xcmff.xm41
+    let margin = abs(@n.xcore.{$dev}.nsg13_hv_nmos[vds]) - @n.xcore.{$dev}.nsg13_hv_nmos[vdss]
+    echo "$dev $&margin"
+  end
 end
 .endc
 .end

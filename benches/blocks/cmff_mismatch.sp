@@ -29,9 +29,12 @@ ibc VDD VBNC {iu}
 xbd VBNC VBNC bd 0 sg13_hv_nmos w=10u l=1u
 xbt bd VBNC 0 0 sg13_hv_nmos w=1.5u l=2u
 
-* every copy draws its own mismatch
-ida1 DA1 pa {ib}
-idb1 DB1 pa {ib}
+* every copy draws its own mismatch. common-gate stand-ins for m1 keep the
+* diode nodes bounded while the op is found.
+xm1a1 DA1 VG1 SA1 0 sg13_hv_nmos w=120u l=0.45u ng=12
+xm1b1 DB1 VG1 SB1 0 sg13_hv_nmos w=120u l=0.45u ng=12
+ida1 SA1 0 {ib}
+idb1 SB1 0 {ib}
 iina1 0 DA1 dc 0 ac 1
 iinb1 0 DB1 dc 0 ac 1
 xcore1 VDD 0 DA1 DB1 OUTA1 OUTB1 HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
@@ -40,8 +43,10 @@ rla1 oa1 MID 1k
 vsb1 OUTB1 ob1 0
 rlb1 ob1 MID 1k
 
-ida2 DA2 pa {ib}
-idb2 DB2 pa {ib}
+xm1a2 DA2 VG1 SA2 0 sg13_hv_nmos w=120u l=0.45u ng=12
+xm1b2 DB2 VG1 SB2 0 sg13_hv_nmos w=120u l=0.45u ng=12
+ida2 SA2 0 {ib}
+idb2 SB2 0 {ib}
 iina2 0 DA2 dc 0 ac 1
 iinb2 0 DB2 dc 0 ac 1
 xcore2 VDD 0 DA2 DB2 OUTA2 OUTB2 HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
@@ -50,8 +55,10 @@ rla2 oa2 MID 1k
 vsb2 OUTB2 ob2 0
 rlb2 ob2 MID 1k
 
-ida3 DA3 pa {ib}
-idb3 DB3 pa {ib}
+xm1a3 DA3 VG1 SA3 0 sg13_hv_nmos w=120u l=0.45u ng=12
+xm1b3 DB3 VG1 SB3 0 sg13_hv_nmos w=120u l=0.45u ng=12
+ida3 SA3 0 {ib}
+idb3 SB3 0 {ib}
 iina3 0 DA3 dc 0 ac 1
 iinb3 0 DB3 dc 0 ac 1
 xcore3 VDD 0 DA3 DB3 OUTA3 OUTB3 HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
@@ -60,8 +67,10 @@ rla3 oa3 MID 1k
 vsb3 OUTB3 ob3 0
 rlb3 ob3 MID 1k
 
-ida4 DA4 pa {ib}
-idb4 DB4 pa {ib}
+xm1a4 DA4 VG1 SA4 0 sg13_hv_nmos w=120u l=0.45u ng=12
+xm1b4 DB4 VG1 SB4 0 sg13_hv_nmos w=120u l=0.45u ng=12
+ida4 SA4 0 {ib}
+idb4 SB4 0 {ib}
 iina4 0 DA4 dc 0 ac 1
 iinb4 0 DB4 dc 0 ac 1
 xcore4 VDD 0 DA4 DB4 OUTA4 OUTB4 HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
@@ -70,8 +79,10 @@ rla4 oa4 MID 1k
 vsb4 OUTB4 ob4 0
 rlb4 ob4 MID 1k
 
-ida5 DA5 pa {ib}
-idb5 DB5 pa {ib}
+xm1a5 DA5 VG1 SA5 0 sg13_hv_nmos w=120u l=0.45u ng=12
+xm1b5 DB5 VG1 SB5 0 sg13_hv_nmos w=120u l=0.45u ng=12
+ida5 SA5 0 {ib}
+idb5 SB5 0 {ib}
 iina5 0 DA5 dc 0 ac 1
 iinb5 0 DB5 dc 0 ac 1
 xcore5 VDD 0 DA5 DB5 OUTA5 OUTB5 HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
@@ -80,7 +91,7 @@ rla5 oa5 MID 1k
 vsb5 OUTB5 ob5 0
 rlb5 ob5 MID 1k
 
-vpa pa 0 1
+vg1 VG1 0 1.6
 
 .control
 set num_threads=1

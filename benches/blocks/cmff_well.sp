@@ -29,10 +29,13 @@ xbd VBNC VBNC bd 0 sg13_hv_nmos w=10u l=1u
 xbt bd VBNC 0 0 sg13_hv_nmos w=1.5u l=2u
 
 * m1 drains
-ida DA pa {ib}
-vpa pa 0 1
-idb DB pb {ib}
-vpb pb 0 1
+* common-gate stand-ins for m1. an ideal sink lets newton pull the diode node far
+* below vss, and the op then failed at ff_m40_3v6.
+xm1a DA VG1 SA 0 sg13_hv_nmos w=120u l=0.45u ng=12
+xm1b DB VG1 SB 0 sg13_hv_nmos w=120u l=0.45u ng=12
+vg1 VG1 0 1.6
+ida SA 0 {ib}
+idb SB 0 {ib}
 
 xcore VDD 0 DA DB OUTA OUTB HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
 
