@@ -5,7 +5,7 @@ BENCHES := ac impedance loop idd tran startup trim
 CORNERS := tt ss_m40_3v0 ss_125_3v0 ff_m40_3v6 ff_125_3v6
 CORNER ?= tt
 
-.PHONY: sim corners test pytest signoff pending headroom clean
+.PHONY: sim corners test pytest signoff pending headroom budget clean
 
 sim:
 	@for bench in $(BENCHES); do \
@@ -33,6 +33,9 @@ pending:
 
 headroom:
 	$(PYTHON) scripts/headroom.py --corner ss_m40_3v0 --corner ss_125_3v0 > doc/headroom.txt; status=$$?; cat doc/headroom.txt; exit $$status
+
+budget:
+	$(PYTHON) scripts/trim_budget.py
 
 clean:
 	rm -rf build

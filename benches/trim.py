@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Trim search and held-code CMRR of Loumir in one ngspice run.
+"""Trim search and held-code CMRR of Loumir.
 
-The code is found in the low-power range at 27 C and 3.3 V, then held at the
+The search and the held-code runs share one ngspice run, and so one mismatch
+draw. A short run before it finds the operating point at midscale, and its node
+voltages are the nodesets of that run. The code is found in the low-power range at 27 C and 3.3 V, then held at the
 corner and range of the run. Currents are positive into the pins, and the
 search response is the differential output at +20% of I_B common-mode input
 minus the one at -20%. That response falls as the code rises, so a bit is kept
@@ -24,6 +26,7 @@ SEARCH_HS = 0
 STEP = 0.2
 LSB = 1 / 256
 MIDSCALE = 16
+START_FILE = "start.txt"
 
 
 def bias_current(hs):
@@ -89,13 +92,8 @@ echo "{kind} $held $&gain_re $&gain_im"
     return "".join(runs)
 
 
-def deck(header, netlist, top, vdd, temp, hs):
-    """Alter, not alterparam and reset, moves every condition: a reset re-reads the
-    whole netlist and costs more than the operating point itself."""
-    threshold = -0.5 * lsb_response()
-    step = STEP * bias_current(SEARCH_HS)
-    return f"""trim search and held-code cmrr
-.include {header}
+def circuit(header, netlist, top):
+    return f""".include {header}
 .include {netlist}
 {top}
 .include {ROOT / 'benches' / 'fixture.spice'}
@@ -111,6 +109,57 @@ vsenseb loadb outb 0
 xloada loada mid load
 xloadb loadb mid load
 xdut vdd 0 ina inb outa outb iref hs trim4 trim3 trim2 trim1 trim0 loumir
+"""
+
+
+def start_deck(header, netlist, top):
+    """Operating point at the search's conditions and midscale, printed node by node."""
+    return f"""trim search start point
+{circuit(header, netlist, top)}
+.control
+option reltol=1e-6 vntol=1e-9 abstol=1e-15
+{set_conditions(SEARCH_VDD, SEARCH_TEMP, SEARCH_HS)}
+{set_code(MIDSCALE)}
+op
+print all > {START_FILE}
+.endc
+.end
+"""
+
+
+NODE_LINE = re.compile(r"^(\S+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+
+
+def nodesets(text):
+    """Nodesets from printed node voltages. Branch currents and device-internal
+    nodes carry a '#' and cannot be set."""
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        match = NODE_LINE.match(line)
+        if not match:
+            raise ValueError(f"unreadable start point line: {line}")
+        name, value = match.groups()
+        if "#" not in name:
+            lines.append(f".nodeset v({name})={value}")
+    if not lines:
+        raise ValueError("no node voltages in the start point")
+    return "\n".join(lines) + "\n"
+
+
+def deck(header, netlist, top, vdd, temp, hs, start):
+    """Alter, not alterparam and reset, moves every condition: a reset re-reads the
+    whole netlist and costs more than the operating point itself.
+
+    Every operating point starts from the nodesets of the start point. Without
+    them each one falls back to gmin stepping, about three times slower."""
+    threshold = -0.5 * lsb_response()
+    step = STEP * bias_current(SEARCH_HS)
+    return f"""trim search and held-code cmrr
+{circuit(header, netlist, top)}
+.include {start}
 
 .control
 option reltol=1e-6 vntol=1e-9 abstol=1e-15
@@ -196,22 +245,37 @@ def figures(log):
     }
 
 
+def simulate(workdir, name, text):
+    path = workdir / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir,
+                            capture_output=True, text=True)
+    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode} in {name}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "reltol" not in line:
+            raise RuntimeError(f"ngspice reported in {name}: {line.strip()}")
+    return result.stdout
+
+
 def run(args):
     workdir = Path(args.dir)
     workdir.mkdir(parents=True, exist_ok=True)
-    path = workdir / "trim.sp"
-    path.write_text(deck(Path(args.header).resolve(), Path(args.netlist).resolve(),
-                         top_level(args.top, args.netlist),
-                         args.vdd, args.temp, args.hs))
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir,
-                            capture_output=True, text=True)
-    (workdir / "trim.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "reltol" not in line:
-            raise RuntimeError(f"ngspice reported: {line.strip()}")
-    return figures(result.stdout)
+    header = Path(args.header).resolve()
+    netlist = Path(args.netlist).resolve()
+    top = top_level(args.top, args.netlist)
+
+    start = workdir / START_FILE
+    start.unlink(missing_ok=True)
+    simulate(workdir, "start", start_deck(header, netlist, top))
+    if not start.exists():
+        raise RuntimeError("the start point run printed no node voltages")
+    nodeset = workdir / "nodeset.spice"
+    nodeset.write_text(nodesets(start.read_text()))
+
+    log = simulate(workdir, "trim", deck(header, netlist, top, args.vdd, args.temp, args.hs, nodeset))
+    return figures(log)
 
 
 def main(argv=None):

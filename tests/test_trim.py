@@ -98,3 +98,46 @@ def test_main_fails_without_its_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit):
         trim.main([])
+
+
+START = """ina = 6.9796871747e-01
+xdut.xbias.vbn = 7.1e-01
+vsupply#branch = -1.4e-03
+n.xdut.xm1.nsg13_hv_nmos#di = 1.2e+00
+"""
+
+
+def test_nodesets_from_a_start_point():
+    assert trim.nodesets(START).splitlines() == [
+        ".nodeset v(ina)=6.9796871747e-01",
+        ".nodeset v(xdut.xbias.vbn)=7.1e-01",
+    ]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "vsupply#branch = -1.4e-03\n",
+    START.replace("7.1e-01", "seven"),
+    START + "no voltage here\n",
+])
+def test_nodesets_fail_on_an_empty_or_garbled_start_point(text):
+    with pytest.raises(ValueError):
+        trim.nodesets(text)
+
+
+def test_start_point_holds_the_search_conditions(tmp_path):
+    _, args = search(tmp_path, 0.4)
+    trim.run(args)
+    lines = (tmp_path / "run" / "nodeset.spice").read_text().splitlines()
+    values = {line[len(".nodeset v("):line.index(")")]: float(line.split("=")[1]) for line in lines}
+    assert values["vdd"] == pytest.approx(3.3)
+    assert values["hs"] == pytest.approx(0, abs=1e-9)
+    assert values["trim4"] == pytest.approx(3.3, rel=1e-3)
+    assert values["trim3"] == pytest.approx(0, abs=1e-3)
+
+
+def test_run_fails_when_the_start_point_prints_nothing(tmp_path, monkeypatch):
+    _, args = search(tmp_path, 0.4)
+    monkeypatch.setattr(trim, "start_deck", lambda *parts: "empty start\nr1 a 0 1\n.end\n")
+    with pytest.raises(RuntimeError):
+        trim.run(args)

@@ -1,0 +1,139 @@
+Trim residual budget
+====================
+
+The trim code is found once, in the low-power range at 27 C and 3.3 V, and is
+held in both ranges from -40 to 125 C. The common-mode-to-differential gain
+that it leaves is budgeted at one sigma, one term for each group of devices.
+scripts/trim_budget.py measures each term on the schematic CMFF core
+(ip/cmff_core.spice with ip/cmff.spice and ip/trim.spice) by letting one group
+of devices draw mismatch at a time.
+
+Method
+------
+
+The kit's sg13_hv MOS and rppd subcircuits take the parameter mm_ok, and an
+instance with mm_ok=0 draws no mismatch. The script copies the core's netlists
+into its run folder unchanged and then writes one copy per group, in which
+every MOS and rppd instance outside the group gets mm_ok=0. Groups are picked
+by instance-name patterns, and every run prints the patterns and the instances
+that they matched.
+
+================================ ============================================== ========= ==========
+Group                            Instances                                      Count     Budget (%)
+================================ ============================================== ========= ==========
+First-group transistors          XM17, XM18, XM3, XM4, XM5, XM6 (all units)     80        0.064
+First-group source resistors     XR17, XR18, XR3, XR4, XR5, XR6 (all sections)  24        0.05
+Range bypass switches            XM23 to XM28 (all units)                       48        0.02
+Second group and trim segments   XM11, XM12, XM13 units, XM11B0 to XM11B4,      116       0.10
+                                 XM47 to XM51
+Everything at once               every MOS and rppd instance of the core        314       0.14
+================================ ============================================== ========= ==========
+
+The first-group budget is the root-sum-square of its threshold term (0.04 %)
+and its current-factor and length term (0.05 %). The replica legs, the well
+buffer and the output cascodes draw mismatch only in the last group.
+
+Each seed of each group is one ngspice run with mos_tt_mismatch,
+res_typ_mismatch and cap_typ. The core sits on ideal bias. A unit N and unit
+NC stack is fed by an ideal I_U, DA and DB are pulled by ideal I_B sources into
+a node held at 1 V, and each output is loaded by 1 kOhm and 0.2 pF to VDD/2
+through a sensing source. The bench's own bias devices never draw mismatch.
+
+The run first finds the code by the product's rule at hs = 0, 27 C and 3.3 V.
+The common-mode current into DA and DB is set to +20 % and then to -20 % of
+I_B (12.5 uA), and the response is the differential output current (into OUTA
+minus into OUTB) at the upper step minus the one at the lower step. Bits are
+tried from 16 down, and a bit is kept while the response exceeds -48.8 nA,
+which is half an LSB of the expected 97.7 nA. The operating points use RELTOL
+1e-6, VNTOL 1 nV and ABSTOL 1 fA. The code is then held, and A_cd and A_d are
+read from AC at 100 kHz in both ranges at -40, 27 and 125 C. Conditions are
+moved with alter and option temp, so every reading of a run shares one
+mismatch draw.
+
+The residual is the real part of A_cd / A_d in % of alpha. At the held code
+the search leaves its own residue of up to half an LSB, which the worst-case
+row of the budget carries separately. Each term is therefore compared with the
+residual less that residue, which is the search response at the held code
+divided by 0.4 I_B. What remains is the movement of the residual with range
+and temperature and the difference between the 40 % step and the small-signal
+gain, and this is what the one-sigma terms allocate. The worst sample of
+everything at once is compared, residue included, with 0.69 %.
+
+Every node carries a 1e12 Ohm shunt (option rshunt), because about one run in
+thirty otherwise failed gmin and source stepping at the internal nodes of the
+rppd model. The shunts move A_cd by less than 1e-6 % of alpha.
+
+Running the script
+------------------
+
+The script is run from the repository root::
+
+    python3 scripts/trim_budget.py --dir /tmp/work_budget/run
+
+================ ======================================== =================
+Option           Meaning                                  Default
+================ ======================================== =================
+``--dir``        run folder                               build/trim_budget
+``--seeds``      number of seeds                          20
+``--first-seed`` first seed                               1
+``--jobs``       ngspice runs at a time (1 to 4)          4
+================ ======================================== =================
+
+The ip/ netlists are read at run time and never written. Each run leaves its
+deck and log as GROUP/seed_K.sp and GROUP/seed_K.log in the run folder, and the
+residual of every sample goes to residuals.csv. The script exits with 1 and
+prints no table when an ngspice run reports an error or aborts an analysis, or
+when a figure is missing or cannot be parsed. A term over budget is printed as
+over and does not change the exit status. Twenty seeds took about 6 minutes
+with four runs at a time.
+
+Result
+------
+
+This is a block run of the schematic core at tt (3.3 V) with ideal bias, over
+seeds 1 to 20, made with the command above on the netlists of the CMFF second
+pass. The table gives the one-sigma spread of the residual less the search's
+own residue, in % of alpha.
+
+================================ ======== ======== ======== ======== ======== ======== ======== ======== ========
+Group                            hs=0     hs=0     hs=0     hs=1     hs=1     hs=1     Worst    Budget   Status
+                                 -40 C    27 C     125 C    -40 C    27 C     125 C
+================================ ======== ======== ======== ======== ======== ======== ======== ======== ========
+First-group transistors          0.0089   0.0008   0.0111   0.0248   0.0365   0.0529   0.0529   0.064    within
+First-group source resistors     0.0005   0.0000   0.0006   0.0598   0.0583   0.0562   0.0598   0.05     over
+Range bypass switches            0.0000   0.0000   0.0000   0.0113   0.0132   0.0160   0.0160   0.02     within
+Second group and trim segments   0.0210   0.0017   0.0288   0.0340   0.0544   0.0753   0.0753   0.10     within
+Everything at once               0.0251   0.0021   0.0335   0.0702   0.0806   0.1021   0.1021   0.14     within
+================================ ======== ======== ======== ======== ======== ======== ======== ======== ========
+
+The first-group source resistors are over budget, with 0.060 % against
+0.05 %. The term appears only in the high-speed range, where three of the
+four sections of each leg are bypassed, so the code found through all four
+sections in the low-power range no longer matches the single section left in
+circuit. It is below 0.001 % in the low-power range. Every other term is within
+its budget, and everything at once is 0.102 % against 0.14 %. Note that a
+one-sigma figure from 20 seeds is known to about 16 %, so the resistor term
+lies about one such error above its budget.
+
+The full residual of the held code, the search's residue included, is given
+below for reference.
+
+================================ ======== ======== ======== ======== ======== ========
+Group                            hs=0     hs=0     hs=0     hs=1     hs=1     hs=1
+                                 -40 C    27 C     125 C    -40 C    27 C     125 C
+================================ ======== ======== ======== ======== ======== ========
+First-group transistors          0.0789   0.0869   0.0982   0.1016   0.1126   0.1278
+First-group source resistors     0.0489   0.0484   0.0478   0.0855   0.0837   0.0810
+Range bypass switches            0.0000   0.0000   0.0000   0.0113   0.0132   0.0160
+Second group and trim segments   0.0914   0.0831   0.0783   0.0608   0.0703   0.0821
+Everything at once               0.1148   0.1136   0.1166   0.1016   0.1169   0.1360
+Everything at once, mean         -0.0297  -0.0093  0.0147   0.0267   0.0491   0.0683
+================================ ======== ======== ======== ======== ======== ========
+
+The untrimmed spread at the search's conditions is 0.125 % for everything at
+once, well under one LSB (0.39 %), so the search found codes 15 and 16 and
+mostly leaves the untrimmed error in place. The mean of everything at once
+moves by 0.098 % of alpha from the low-power range at -40 C to the high-speed
+range at 125 C, a systematic term that the one-sigma budget does not carry.
+The worst sample of everything at once is +0.352 % (seed 11, hs = 1, 125 C)
+against 0.69 %.
