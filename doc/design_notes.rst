@@ -60,6 +60,43 @@ Well buffer rang with 7 to 11 degrees of phase margin
    node. The shunt is now 4/2 um with 1.35 pF at its internal node, giving at
    least 71 degrees at every corner.
 
+Diode and output drains at different VSD
+   The first cut left M17 at VSD 0.94 V against 0.61 V for M3 (tt), and the
+   output compliance leaves no room to lift M3 to the diode's level. The
+   diodes M17 and M18 got cascodes M52 and M53, copies of M19 and M20 on
+   VBPC, so each diode drain sits with its output drain. M5 and M6 got the
+   cascodes M54 and M55 for the same reason.
+
+Second-group diode and copies at different VDS
+   The M13 diode sat a VGS above VSS while the M11 and M12 drains sat at XA.
+   A range-switched resistor string in the diode (R13 with bypass M56) drops
+   0.35 V at high speed and 0.26 V at low power, which brings the M13 drain
+   near XA.
+
+Half-leg resistors off the 2:1 ratio
+   Contact and head resistance make a section of twice the length less than
+   twice the resistance. The R5 and R6 sections were set to 30.58 um for an
+   exact 2:1 against the 1 kOhm sections.
+
+Diode cascodes short of Vdsat + 100 mV at ss_125_3v0
+   make headroom (schematic) gives M52 and M53 77 mV (hs = 1) and 52 mV
+   (hs = 0) at rest at ss_125_3v0, and -217 mV and -176 mV on the side that
+   carries 0.55 I_B at the differential peak. The diode's VSG is shared by
+   M17 and its cascode, so the two margins add up to a fixed sum. Moving
+   VBPC trades M52 at rest against M17 at 1.45 I_B one for one, and at
+   ss_125_3v0 the sum is 205 mV at hs = 1 and 195 mV at hs = 0 against the
+   200 mV needed. This is attempt 1 on the margin, which stays on the
+   pending list. Rows function and bandwidth_hs are met at ss_125_3v0 with
+   M53 in triode at the trough, because the cascode lies inside the diode
+   loop.
+
+Source-resistor term of the trim residual over budget
+   The block run of the residual budget (make budget, 20 seeds, tt,
+   schematic) gives 0.060 % against 0.05 % for the first-group source
+   resistors. The low-power code corrects the ratio of all four sections,
+   while at high speed three of them are bypassed and one section's ratio
+   is left. It stays on the pending list.
+
 Whole buffer
 ------------
 
@@ -71,11 +108,24 @@ Function error of 6.30 % (hs = 1) and 4.28 % (hs = 0)
    M5 1.95 V at tt), so channel-length modulation skewed alpha and alpha/2.
    This is attempt 1 on the function rows.
 
+Function rows met after the CMFF second pass
+   With the diode cascodes, the M13 level shift and the exact half-leg
+   ratio, bench tran gives 1.34 % (hs = 0) and 0.51 % (hs = 1) at tt on the
+   schematic. This is attempt 2 on the function rows.
+
 Trim bench of 33 to 46 s a run
    Every operating point of the whole buffer met a singular matrix in the
    NMOS cascode bias replica and fell back to gmin stepping (974 iterations),
    and each reset re-read the whole netlist. The search now moves its
    conditions with alter instead of a reset.
+
+Trim bench still near 40 s a run with alter
+   Each of the fourteen operating points still started from zero and fell
+   back to gmin stepping. A short run now finds the operating point at
+   midscale and the search conditions, and its node voltages are the
+   nodesets of the search run, which brings one sample to 15 s (trim, tt,
+   hs = 0, two samples at once). Nodesets on device-internal nodes are
+   refused by ngspice and are left out.
 
 Trim bench without the input stage and bias generator
    signoff hands a command bench the netlist of its own cell only. The search

@@ -1,11 +1,10 @@
 Design review
 =============
 
-The plan was read before design work by reviewers with no part in it, who
-worked concrete cases by hand against the kit's model parameters. The table
-holds each fault that they could show, how the plan was changed, and what in
-this project covers it now. A second reading of the changed plan added the
-cases R1 to R3.
+The plan was reviewed before design work. The table holds each fault that the
+review found, how the plan was changed, and what in this project covers it now.
+A second reading of the changed plan added the cases R1 to R3, which were found
+by reading alone and are checked here where a short run can show them.
 
 .. list-table::
    :header-rows: 1
@@ -51,8 +50,10 @@ cases R1 to R3.
      - Alpha overdrive of about 0.3 V plus 0.25 V of degeneration, M7 in
        moderate inversion, headroom checked at both slow corners.
      - ``make headroom`` prints VDS - Vdsat of every transistor at
-       ss_m40_3v0 and ss_125_3v0, at rest and at the 1.45 I_B peaks. Rows
-       function and bandwidth_hs run at ss_125_3v0.
+       ss_m40_3v0 and ss_125_3v0, at rest and at the 1.45 I_B peaks, into
+       doc/headroom.txt. Rows function and bandwidth_hs run at ss_125_3v0.
+       The diode cascodes M52 and M53 fall short and are on the pending
+       list.
    * - DR5
      - A top level that joins the M7 gate to the input inside the
        subcircuit can only be probed on a copy, so the phase margin could be
@@ -121,8 +122,10 @@ cases R1 to R3.
      - Each first-group device and bypass switch from at least eight
        instances, switches of 30 Ohm or less, a symmetric step of
        +-20 % of I_B, second group of 1200 um2 or more.
-     - Row cmrr. The block runs of each residual-budget term are recorded
-       in the trim budget note where they have been run.
+     - Row cmrr, and a block run of each term of the residual budget
+       (``make budget``, 20 seeds, tt, schematic), recorded in the trim
+       budget note. The source-resistor term is over its budget and is on
+       the pending list.
    * - DR14
      - With 0.49 V of resistor drop and the n-well at VDD, M1 keeps 0.25 to
        0.3 V at ss_125_3v0 and 1.45 I_B, and the output stack needs 1.40 V
@@ -132,7 +135,7 @@ cases R1 to R3.
        a replica, VBPC from a replica leg, output cascodes of 0.2 V Vdsat or
        less, compliance of 1.25 V to VDD - 1.3 V.
      - ``make headroom`` at both slow corners at 1.45 I_B, and row function
-       at ss_125_3v0.
+       at ss_125_3v0. The M52 and M53 shortfall is on the pending list.
    * - DR15
      - The degenerated diode looks like 1/gm + n R with n of about 1.37, so
        the M17 pole is 196 MHz rather than 250 MHz.
@@ -160,7 +163,9 @@ cases R1 to R3.
        without the core's estimated wire loads, and the D-node capacitance
        gets a row of its own.
      - Not built yet. Every row stands on the pending list as run on the
-       schematic.
+       schematic. The case was shown on the schematic by adding 0.8 pF at DA
+       and DB (about 1.15 pF in all), which took bandwidth_hs from 147.8 to
+       78.9 MHz (bench ac, tt, hs = 1).
    * - R2
      - With currents taken out of the outputs, the output at +20 % minus the
        output at -20 % rises with the code, so the rule "keep while the
@@ -169,9 +174,10 @@ cases R1 to R3.
      - One definition everywhere: every current is positive into its pin,
        and the response is the differential output at +20 % minus the one
        at -20 %, which falls as the code rises.
-     - The trim bench and its known-answer tests. The search logic and the
-       datasheet procedure are not built yet and must use the same
-       definition.
+     - The trim bench and its known-answer tests, which plant offsets of
+       +-0.4 and +-0.6 LSB and expect codes 16, 16, 17 and 15. The search
+       logic and the datasheet procedure are not built yet, and their
+       pending entries carry the same definition.
    * - R3
      - The model's trim weights come from the same trim netlist as the
        transistor runs, so a segment of the wrong weight (4 and 2 LSB

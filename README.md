@@ -25,11 +25,23 @@ Loumir is a fully differential current buffer for the current-mode input of a se
 
 ## Results
 
-Every figure is from the schematic view, with the kit's junction areas and estimated wire loads on the nets between blocks, and names the bench and corner that produced it. The whole table is produced by `make test` (sign-off run) or `make sim` (typical corner only).
+The figures below are from the schematic view at tt (3.3 V, 27 C), with the kit's junction areas and estimated wire loads on the nets between blocks. They were made by `make sim`, and the CMRR rows by `signoff sim signoff/loumir.toml trim --corner tt --samples 30 --at hs=0,1` (the worst of 30 mismatch samples). The sign-off run in `make test` holds every row at each corner that the specification names and writes its table to `build/signoff/loumir/spec/table.md`.
 
-RESULTS_TABLE
+| Row | Bench | Limit | Low power (hs = 0) | High speed (hs = 1) |
+|---|---|---|---|---|
+| function_typical | tran | at most 3 % | 1.34 % | 0.51 % |
+| gain_error | ac | at most 3 % | 0.0015 % | 0.0048 % |
+| bandwidth_lp, bandwidth_hs | ac | at least 20 MHz, at least 100 MHz | 51.0 MHz | 147.9 MHz |
+| zin_lp, zin_hs | impedance | at most 800 Ohm, at most 250 Ohm | 47.9 Ohm | 7.8 Ohm |
+| zout | impedance | reported | 1200 kOhm | 1181 kOhm |
+| phase_margin | loop | at least 55 deg | 66.9 deg | 66.8 deg |
+| supply_lp, supply_hs | idd | at most 0.5 mA, at most 2.0 mA | 0.362 mA | 1.405 mA |
+| startup | startup | at most 10 us | 0 us | 0 us |
+| cmrr | trim | at least 40 dB | 55.0 dB | 52.0 dB |
+| cmrr_own_code | trim | at least 50 dB (stretch) | 55.0 dB | 52.0 dB |
+| cmrr_untrimmed | trim | reported | 49.1 dB | 49.6 dB |
 
-Rows not met and parts not built yet stand in `signoff/pending`, each with its reason.
+The search found codes 15 to 17 over the 30 samples. The settling time is measured from the end of the supply ramp, and 0 us means that both outputs were settled when the ramp ended. Rows not met, rows that still run on the schematic, and parts not built yet stand in `signoff/pending`, each with its reason.
 
 ## Set-up
 
@@ -55,7 +67,7 @@ Logic inputs are static and swing from VSS to VDD. Every current is counted posi
 
 ## Trim
 
-The trim search steps the common-mode input current by +20 % and then -20 % of I_B in the low-power range at 27 C and 3.3 V. Its response is the differential output current (OUTA minus OUTB, into the pins) at +20 % minus the one at -20 %. The response falls by 0.4 I_B/256 for each code step, and the search keeps a bit, from TRIM4 down, while the response exceeds minus half of that step. The code is thus rounded, and the residual is at most half an LSB (0.2 %). The bench `benches/trim.py` runs this search and then the held-code AC at 100 kHz in one ngspice run for each corner, range and mismatch sample.
+The trim search steps the common-mode input current by +20 % and then -20 % of I_B in the low-power range at 27 C and 3.3 V. Its response is the differential output current (OUTA minus OUTB, into the pins) at +20 % minus the one at -20 %. The response falls by 0.4 I_B/256 for each code step, and the search keeps a bit, from TRIM4 down, while the response exceeds minus half of that step. The code is thus rounded, and the residual is at most half an LSB (0.2 %). The bench `benches/trim.py` runs this search and then the held-code AC at 100 kHz in one ngspice run for each corner, range and mismatch sample, so every reading shares one mismatch draw. A short run before it finds the operating point at midscale, whose node voltages start every later operating point.
 
 ## Layout of the project
 
@@ -65,6 +77,6 @@ The trim search steps the common-mode input current by +20 % and then -20 % of I
 | benches/ | the product benches (ngspice decks), their fixture and the trim search |
 | benches/blocks/ | block benches used while sizing, one corner each |
 | signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
-| scripts/ | the headroom table and the bench time report |
+| scripts/ | the headroom table, the trim residual budget and the bench time report |
 | tests/ | measurement tests on behavioural stand-ins, and the planted faults |
-| doc/ | design notes, design review, headroom table |
+| doc/ | design notes, design review, trim residual budget, headroom table |
