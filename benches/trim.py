@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """Trim search and held-code CMRR of Loumir.
 
-The search and the held-code runs share one ngspice run, and so one mismatch
-draw. A short run before it finds the operating point at midscale, and its node
-voltages are the nodesets of that run. The code is found in the low-power range at 27 C and 3.3 V, then held at the
+The code is found in the low-power range at 27 C and 3.3 V, then held at the
 corner and range of the run. Currents are positive into the pins, and the
 search response is the differential output at +20% of I_B common-mode input
 minus the one at -20%. That response falls as the code rises, so a bit is kept
 while it exceeds -1/2 LSB of the expected response.
+
+The search and the held-code runs share one ngspice run, and so one mismatch
+draw. A short run before it finds the operating point at midscale, and its
+node voltages are the nodesets of that run.
 """
 
 import argparse
