@@ -18,7 +18,9 @@ xloada loada mid load
 xloadb loadb mid load
 xdut vdd 0 ina inb outa outb iref hs trim4 trim3 trim2 trim1 trim0 loumir
 
-.option method=gear
+* the default reltol stops the ramp with a time step too small at ff_m40_3v6, where the
+* bias stacks turn on near 2 v, so the ramp runs at 1e-4.
+.option method=gear reltol=1e-4
 .control
 tran 10n 40u 0 20n
 let last = length(time) - 1

@@ -135,3 +135,11 @@ Trim bench without the input stage and bias generator
 Comparisons in ngspice let lines
    A ">" inside a let line is read as output redirection, which silently wrote
    files and returned wrong settling times. Comparisons in let lines use gt.
+
+Startup bench stopped at ff_m40_3v6 with a time step too small
+   In the sign-off run the supply ramp stopped near 2 V (7.05 us, hs = 1)
+   with ngspice reporting trouble at IREF, while the bias stacks were
+   turning on. A maximum step of 10 ns moved the stop to the other range
+   (7.59 us, hs = 0), and rshunt or a lower gmin did not remove it. With
+   RELTOL 1e-4 both ranges settle at every corner (startup, schematic), so
+   the startup deck now runs at that tolerance.
