@@ -74,17 +74,20 @@ Second-group diode and copies at different VDS
    near XA.
 
 Half-leg resistors off the 2:1 ratio
-   Contact and head resistance make a section of twice the length less than
-   twice the resistance. The R5 and R6 sections were set to 30.58 um for an
-   exact 2:1 against the 1 kOhm sections.
+   The kit's rppd model adds an offset to the drawn width and a fixed end
+   resistance, so the 4 um R5 and R6 sections at 30.5 um were not exactly
+   twice the 16 um, 1 kOhm sections. Their length was set to 30.58 um for an
+   exact 2:1.
 
 Diode cascodes short of Vdsat + 100 mV at ss_125_3v0
    make headroom (schematic) gives M52 and M53 77 mV (hs = 1) and 52 mV
    (hs = 0) at rest at ss_125_3v0, and -217 mV and -176 mV on the side that
    carries 0.55 I_B at the differential peak. The diode's VSG is shared by
-   M17 and its cascode, so the two margins add up to a fixed sum. Moving
-   VBPC trades M52 at rest against M17 at 1.45 I_B one for one, and at
-   ss_125_3v0 the sum is 205 mV at hs = 1 and 195 mV at hs = 0 against the
+   M17 and its cascode, so moving VBPC trades M52 at rest against M17 at
+   1.45 I_B one for one. The VSD of M17 at 1.45 I_B and of M52 at I_B add up
+   to VSG17 at I_B less 0.45 of the resistor drop (0.11 V) and less the rise
+   of VSG52 from I_B to 1.45 I_B, whatever VBPC is. At ss_125_3v0 the two
+   margins add up to 205 mV at hs = 1 and 195 mV at hs = 0 against the
    200 mV needed. This is attempt 1 on the margin, which stays on the
    pending list. Rows function and bandwidth_hs are met at ss_125_3v0 with
    M53 in triode at the trough, because the cascode lies inside the diode
@@ -92,10 +95,15 @@ Diode cascodes short of Vdsat + 100 mV at ss_125_3v0
 
 Source-resistor term of the trim residual over budget
    The block run of the residual budget (make budget, 20 seeds, tt,
-   schematic) gives 0.060 % against 0.05 % for the first-group source
-   resistors. The low-power code corrects the ratio of all four sections,
-   while at high speed three of them are bypassed and one section's ratio
-   is left. It stays on the pending list.
+   schematic) gave 0.060 % against 0.05 % for the first-group source
+   resistors, in the high-speed range only. The low-power code corrects the
+   ratio of all four sections, while at high speed three of them are
+   bypassed and one section's ratio is left. Attempt 1 gave the R5 and R6
+   sections four times the area and left the term at 0.060 %, because
+   alpha5 + alpha6 multiplies only the beta mismatch, so it was taken back.
+   Attempt 2 took the R17, R18, R3 and R4 sections from 980 to 1530 um2
+   (20/76.68 um, the same resistance and 2:1 ratio), which gives 0.048 %
+   in the same run and costs 1 MHz of bandwidth_hs at tt.
 
 Whole buffer
 ------------

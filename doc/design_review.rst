@@ -124,8 +124,7 @@ by reading alone and are checked here where a short run can show them.
        +-20 % of I_B, second group of 1200 um2 or more.
      - Row cmrr, and a block run of each term of the residual budget
        (``make budget``, 20 seeds, tt, schematic), recorded in the trim
-       budget note. The source-resistor term is over its budget and is on
-       the pending list.
+       budget note.
    * - DR14
      - With 0.49 V of resistor drop and the n-well at VDD, M1 keeps 0.25 to
        0.3 V at ss_125_3v0 and 1.45 I_B, and the output stack needs 1.40 V
@@ -162,10 +161,10 @@ by reading alone and are checked here where a short run can show them.
      - Once the core is drawn, every loumir deck uses its extracted netlist
        without the core's estimated wire loads, and the D-node capacitance
        gets a row of its own.
-     - Not built yet. Every row stands on the pending list as run on the
-       schematic. The case was shown on the schematic by adding 0.8 pF at DA
-       and DB (about 1.15 pF in all), which took bandwidth_hs from 147.8 to
-       78.9 MHz (bench ac, tt, hs = 1).
+     - Not built yet. The pending entry of the drawn core says that every
+       row runs on the schematic until then. The case was shown on the
+       schematic by adding 0.8 pF at DA and DB (about 1.15 pF in all), which
+       took bandwidth_hs from 147.8 to 78.9 MHz (bench ac, tt, hs = 1).
    * - R2
      - With currents taken out of the outputs, the output at +20 % minus the
        output at -20 % rises with the code, so the rule "keep while the

@@ -91,29 +91,28 @@ Result
 ------
 
 This is a block run of the schematic core at tt (3.3 V) with ideal bias, over
-seeds 1 to 20, made with the command above on the netlists of the CMFF second
-pass. The table gives the one-sigma spread of the residual less the search's
-own residue, in % of alpha.
+seeds 1 to 20, made with the command above on the netlists with first-group
+resistor sections of 1530 um2. The table gives the one-sigma spread of the
+residual less the search's own residue, in % of alpha.
 
 ================================ ======== ======== ======== ======== ======== ======== ======== ======== ========
 Group                            hs=0     hs=0     hs=0     hs=1     hs=1     hs=1     Worst    Budget   Status
                                  -40 C    27 C     125 C    -40 C    27 C     125 C
 ================================ ======== ======== ======== ======== ======== ======== ======== ======== ========
 First-group transistors          0.0089   0.0008   0.0111   0.0248   0.0365   0.0529   0.0529   0.064    within
-First-group source resistors     0.0005   0.0000   0.0006   0.0598   0.0583   0.0562   0.0598   0.05     over
+First-group source resistors     0.0004   0.0000   0.0005   0.0480   0.0468   0.0450   0.0480   0.05     within
 Range bypass switches            0.0000   0.0000   0.0000   0.0113   0.0132   0.0160   0.0160   0.02     within
-Second group and trim segments   0.0210   0.0017   0.0288   0.0340   0.0544   0.0753   0.0753   0.10     within
-Everything at once               0.0251   0.0021   0.0335   0.0702   0.0806   0.1021   0.1021   0.14     within
+Second group and trim segments   0.0210   0.0018   0.0288   0.0340   0.0544   0.0753   0.0753   0.10     within
+Everything at once               0.0251   0.0021   0.0335   0.0610   0.0745   0.0988   0.0988   0.14     within
 ================================ ======== ======== ======== ======== ======== ======== ======== ======== ========
 
-The first-group source resistors are over budget, with 0.060 % against
-0.05 %. The term appears only in the high-speed range, where three of the
+Every term is within its budget, and everything at once is 0.099 % against
+0.14 %. The first-group source resistors come closest, with 0.048 % against
+0.05 %. Their term appears only in the high-speed range, where three of the
 four sections of each leg are bypassed, so the code found through all four
-sections in the low-power range no longer matches the single section left in
-circuit. It is below 0.001 % in the low-power range. Every other term is within
-its budget, and everything at once is 0.102 % against 0.14 %. Note that a
-one-sigma figure from 20 seeds is known to about 16 %, so the resistor term
-lies about one such error above its budget.
+sections in the low-power range does not correct the ratio of the single
+section left in circuit. Note that a one-sigma figure from 20 seeds is known
+to about 16 %, so this term may lie on either side of its budget.
 
 The full residual of the held code, the search's residue included, is given
 below for reference.
@@ -123,17 +122,17 @@ Group                            hs=0     hs=0     hs=0     hs=1     hs=1     hs
                                  -40 C    27 C     125 C    -40 C    27 C     125 C
 ================================ ======== ======== ======== ======== ======== ========
 First-group transistors          0.0789   0.0869   0.0982   0.1016   0.1126   0.1278
-First-group source resistors     0.0489   0.0484   0.0478   0.0855   0.0837   0.0810
+First-group source resistors     0.0390   0.0387   0.0382   0.0683   0.0668   0.0647
 Range bypass switches            0.0000   0.0000   0.0000   0.0113   0.0132   0.0160
-Second group and trim segments   0.0914   0.0831   0.0783   0.0608   0.0703   0.0821
-Everything at once               0.1148   0.1136   0.1166   0.1016   0.1169   0.1360
-Everything at once, mean         -0.0297  -0.0093  0.0147   0.0267   0.0491   0.0683
+Second group and trim segments   0.0913   0.0831   0.0783   0.0608   0.0703   0.0821
+Everything at once               0.1145   0.1135   0.1168   0.0988   0.1159   0.1364
+Everything at once, mean         -0.0306  -0.0101  0.0139   0.0224   0.0449   0.0642
 ================================ ======== ======== ======== ======== ======== ========
 
-The untrimmed spread at the search's conditions is 0.125 % for everything at
+The untrimmed spread at the search's conditions is 0.124 % for everything at
 once, well under one LSB (0.39 %), so the search found codes 15 and 16 and
 mostly leaves the untrimmed error in place. The mean of everything at once
-moves by 0.098 % of alpha from the low-power range at -40 C to the high-speed
+moves by 0.095 % of alpha from the low-power range at -40 C to the high-speed
 range at 125 C, a systematic term that the one-sigma budget does not carry.
-The worst sample of everything at once is +0.352 % (seed 11, hs = 1, 125 C)
+The worst sample of everything at once is +0.340 % (seed 11, hs = 1, 125 C)
 against 0.69 %.

@@ -1,11 +1,11 @@
 .subckt cmff VDD VSS DA DB OUTA OUTB XA GN HS HSB VBN VBNC
 
 * side a diode leg
-* 1 kohm section of 980 um2, ratio spread 0.05 % between ranges
-XR17_1 VDD T17_1 VSS rppd w=16u l=61.3u
-XR17_2 T17_1 T17_2 VSS rppd w=16u l=61.3u
-XR17_3 T17_2 T17_3 VSS rppd w=16u l=61.3u
-XR17_4 T17_3 S17 VSS rppd w=16u l=61.3u
+* 1 kohm section of 1530 um2, sized for the resistor share of the trim residual
+XR17_1 VDD T17_1 VSS rppd w=20u l=76.68u
+XR17_2 T17_1 T17_2 VSS rppd w=20u l=76.68u
+XR17_3 T17_2 T17_3 VSS rppd w=20u l=76.68u
+XR17_4 T17_3 S17 VSS rppd w=20u l=76.68u
 * 8 x 20u gives 30 ohm at 27 c
 XM23_1 T17_3 HSB VDD VDD sg13_hv_pmos w=20u l=0.4u
 XM23_2 T17_3 HSB VDD VDD sg13_hv_pmos w=20u l=0.4u
@@ -39,10 +39,10 @@ XM52 DA VBPC N17 VDD sg13_hv_pmos w=200u l=0.5u ng=20
 
 * side a output leg
 * same section as the diode leg
-XR3_1 VDD T3_1 VSS rppd w=16u l=61.3u
-XR3_2 T3_1 T3_2 VSS rppd w=16u l=61.3u
-XR3_3 T3_2 T3_3 VSS rppd w=16u l=61.3u
-XR3_4 T3_3 S3 VSS rppd w=16u l=61.3u
+XR3_1 VDD T3_1 VSS rppd w=20u l=76.68u
+XR3_2 T3_1 T3_2 VSS rppd w=20u l=76.68u
+XR3_3 T3_2 T3_3 VSS rppd w=20u l=76.68u
+XR3_4 T3_3 S3 VSS rppd w=20u l=76.68u
 * 8 x 20u gives 30 ohm at 27 c
 XM25_1 T3_3 HSB VDD VDD sg13_hv_pmos w=20u l=0.4u
 XM25_2 T3_3 HSB VDD VDD sg13_hv_pmos w=20u l=0.4u
@@ -100,11 +100,11 @@ XM5_8 N5 DA S5 VNW sg13_hv_pmos w=4.5u l=0.5u
 XM54 GN VBPC N5 VDD sg13_hv_pmos w=100u l=0.5u ng=10
 
 * side b diode leg
-* 1 kohm section of 980 um2, ratio spread 0.05 % between ranges
-XR18_1 VDD T18_1 VSS rppd w=16u l=61.3u
-XR18_2 T18_1 T18_2 VSS rppd w=16u l=61.3u
-XR18_3 T18_2 T18_3 VSS rppd w=16u l=61.3u
-XR18_4 T18_3 S18 VSS rppd w=16u l=61.3u
+* 1 kohm section of 1530 um2, sized for the resistor share of the trim residual
+XR18_1 VDD T18_1 VSS rppd w=20u l=76.68u
+XR18_2 T18_1 T18_2 VSS rppd w=20u l=76.68u
+XR18_3 T18_2 T18_3 VSS rppd w=20u l=76.68u
+XR18_4 T18_3 S18 VSS rppd w=20u l=76.68u
 * 8 x 20u gives 30 ohm at 27 c
 XM24_1 T18_3 HSB VDD VDD sg13_hv_pmos w=20u l=0.4u
 XM24_2 T18_3 HSB VDD VDD sg13_hv_pmos w=20u l=0.4u
@@ -136,10 +136,10 @@ XM53 DB VBPC N18 VDD sg13_hv_pmos w=200u l=0.5u ng=20
 
 * side b output leg
 * same section as the diode leg
-XR4_1 VDD T4_1 VSS rppd w=16u l=61.3u
-XR4_2 T4_1 T4_2 VSS rppd w=16u l=61.3u
-XR4_3 T4_2 T4_3 VSS rppd w=16u l=61.3u
-XR4_4 T4_3 S4 VSS rppd w=16u l=61.3u
+XR4_1 VDD T4_1 VSS rppd w=20u l=76.68u
+XR4_2 T4_1 T4_2 VSS rppd w=20u l=76.68u
+XR4_3 T4_2 T4_3 VSS rppd w=20u l=76.68u
+XR4_4 T4_3 S4 VSS rppd w=20u l=76.68u
 * 8 x 20u gives 30 ohm at 27 c
 XM26_1 T4_3 HSB VDD VDD sg13_hv_pmos w=20u l=0.4u
 XM26_2 T4_3 HSB VDD VDD sg13_hv_pmos w=20u l=0.4u
