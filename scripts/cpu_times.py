@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Run time of each bench in a signoff build folder, summed over its ngspice runs.
+"""Run time of each bench in a signoff build folder, summed over its runs.
 
 Each ngspice run has one thread, so its wall time from the command file to the
-last line of its log stands for its CPU time.
+last line of its log stands for its CPU time. A deck bench leaves run.log, and
+a command bench (the trim search) leaves command.log, whose ngspice runs follow
+one another.
 """
 
 import sys
@@ -13,8 +15,9 @@ from pathlib import Path
 def bench_times(build):
     totals = defaultdict(float)
     counts = defaultdict(int)
-    for command in Path(build).glob("*/spec/*/*/run.log.cmd"):
-        log = command.with_name("run.log")
+    commands = [*Path(build).glob("*/spec/*/*/run.log.cmd"), *Path(build).glob("*/spec/*/*/command.log.cmd")]
+    for command in commands:
+        log = command.with_name(command.name.removesuffix(".cmd"))
         if not log.exists():
             raise FileNotFoundError(f"{log} is missing")
         run = command.parent

@@ -5,13 +5,13 @@ import pytest
 import cpu_times
 
 
-def make_run(build, bench, run, start, end):
+def make_run(build, bench, run, start, end, log="run.log"):
     folder = build / "loumir" / "spec" / bench / run
     folder.mkdir(parents=True)
-    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
-    (folder / "run.log").write_text("done\n")
-    os.utime(folder / "run.log.cmd", (start, start))
-    os.utime(folder / "run.log", (end, end))
+    (folder / f"{log}.cmd").write_text("ngspice -b run.sp\n")
+    (folder / log).write_text("done\n")
+    os.utime(folder / f"{log}.cmd", (start, start))
+    os.utime(folder / log, (end, end))
     return folder
 
 
@@ -23,6 +23,23 @@ def test_times_are_summed_per_bench(tmp_path):
     assert totals[("loumir", "ac")] == pytest.approx(8)
     assert counts[("loumir", "ac")] == 2
     assert totals[("loumir", "loop")] == pytest.approx(10)
+
+
+def test_command_benches_are_counted(tmp_path):
+    make_run(tmp_path, "trim", "tt_hs_0_sample_1", 1000, 1012, log="command.log")
+    make_run(tmp_path, "trim", "tt_hs_0_sample_2", 2000, 2030, log="command.log")
+    make_run(tmp_path, "ac", "tt_hs_0", 3000, 3002)
+    totals, counts = cpu_times.bench_times(tmp_path)
+    assert totals[("loumir", "trim")] == pytest.approx(42)
+    assert counts[("loumir", "trim")] == 2
+    assert totals[("loumir", "ac")] == pytest.approx(2)
+
+
+def test_missing_command_log_fails(tmp_path):
+    folder = make_run(tmp_path, "trim", "tt_hs_0_sample_1", 1000, 1012, log="command.log")
+    (folder / "command.log").unlink()
+    with pytest.raises(FileNotFoundError):
+        cpu_times.bench_times(tmp_path)
 
 
 def test_missing_log_fails(tmp_path):

@@ -23,29 +23,31 @@ Loumir is a fully differential current buffer for the current-mode input of a se
             INA                    INB
 ```
 
+The bias generator makes VBN, VBNC, VBP and HSB. The PMOS cascode bias VBPC, the NMOS cascode bias VBNC2 and the n-well potential of the first group are made inside the CMFF core from replica legs with resistor sections like its own, so they follow its resistor drops in both ranges.
+
 ## Results
 
 Every figure is from the schematic view, with the kit's junction areas and estimated wire loads on the nets between blocks. The two typical columns (tt, 3.3 V, 27 C) were made by `make sim`, and their CMRR rows by `signoff sim signoff/loumir.toml trim --corner tt --samples 30 --at hs=0,1` (the worst of 30 mismatch samples). The last column is the worst over the five corners, both ranges and 30 mismatch samples a corner, from the sign-off run of `make test` (`.ci/run` on a clean clone), which writes this table to `build/signoff/loumir/spec/table.md`.
 
 | Row | Bench | Limit | tt, low power | tt, high speed | Worst at any corner |
 |---|---|---|---|---|---|
-| function_typical | tran | at most 3 % | 1.34 % | 0.51 % | tt only |
-| function | tran | at most 5 % | 1.34 % | 0.51 % | 1.73 % (ff_m40_3v6, low power) |
-| gain_error | ac | at most 3 % | 0.0015 % | 0.0048 % | 0.059 % (ff_125_3v6, low power) |
-| bandwidth_lp | ac | at least 20 MHz | 51.0 MHz | | 41.1 MHz (ss_125_3v0) |
-| bandwidth_hs | ac | at least 100 MHz | | 147.9 MHz | 119.5 MHz (ss_125_3v0) |
+| function_typical | tran | at most 3 % | 1.35 % | 0.51 % | tt only |
+| function | tran | at most 5 % | 1.35 % | 0.51 % | 1.77 % (ff_m40_3v6, low power) |
+| gain_error | ac | at most 3 % | 0.0016 % | 0.0048 % | 0.059 % (ff_125_3v6, low power) |
+| bandwidth_lp | ac | at least 20 MHz | 50.3 MHz | | 40.5 MHz (ss_125_3v0) |
+| bandwidth_hs | ac | at least 100 MHz | | 146.9 MHz | 118.8 MHz (ss_125_3v0) |
 | zin_lp | impedance | at most 800 Ohm | 47.9 Ohm | | 75.1 Ohm (ss_125_3v0) |
 | zin_hs | impedance | at most 250 Ohm | | 7.8 Ohm | 11.8 Ohm (ss_125_3v0) |
 | zout | impedance | reported | 1200 kOhm | 1181 kOhm | 1102 kOhm, the least |
-| phase_margin | loop | at least 55 deg | 66.9 deg | 66.8 deg | 64.5 deg (ff_m40_3v6, high speed) |
+| phase_margin | loop | at least 55 deg | 67.3 deg | 66.8 deg | 64.5 deg (ff_m40_3v6, high speed) |
 | supply_lp | idd | at most 0.5 mA | 0.362 mA | | tt only |
 | supply_hs | idd | at most 2.0 mA | | 1.405 mA | tt only |
 | startup | startup | at most 10 us | 0 us | 0 us | 0 us |
-| cmrr | trim | at least 40 dB | 55.0 dB | 52.0 dB | 49.0 dB (ff_125_3v6, high speed) |
-| cmrr_own_code | trim | at least 50 dB (stretch) | 55.0 dB | 52.0 dB | tt only |
-| cmrr_untrimmed | trim | reported | 49.1 dB | 49.6 dB | 48.3 dB, the least |
+| cmrr | trim | at least 40 dB | 54.9 dB | 52.1 dB | 49.1 dB (ff_125_3v6, high speed) |
+| cmrr_own_code | trim | at least 50 dB (stretch) | 54.9 dB | 52.1 dB | tt only |
+| cmrr_untrimmed | trim | reported | 49.3 dB | 50.2 dB | 48.4 dB, the least |
 
-The search found codes 15 to 17 over the 30 samples at tt. The settling time is measured from the end of the supply ramp, and 0 us means that both outputs and both inputs were settled when the ramp ended. Rows not met, rows that still run on the schematic, and parts not built yet stand in `signoff/pending`, each with its reason.
+The search found codes 15 to 17 over the 30 samples at tt. The settling time is measured from the end of the supply ramp, and 0 us means that both outputs and both inputs were settled when the ramp ended. Rows not met and parts not built yet stand in `signoff/pending`, each with its reason.
 
 ## Set-up
 
@@ -54,7 +56,7 @@ apt-get install -y make python3-venv && python3 -m pip install -r requirements.t
 make test
 ```
 
-`make test` runs the measurement tests (pytest) and then `signoff run` on each configuration in `signoff/`. The project needs the `signoff` command, the sign-off tool installed on the design machines, which runs the benches at every corner and mismatch sample and holds each figure to the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While unmet rows or unbuilt parts stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`. CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
+`make test` runs the measurement tests (pytest) and then `signoff run` on each configuration in `signoff/`. The project needs the `signoff` command, the sign-off tool installed on the design machines, which runs the benches at every corner and mismatch sample and holds each figure to the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While unmet rows or unbuilt parts stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`. CI runs `bash .ci/run`, which installs what the project uses and calls `make test`. While designing, `make sim` runs the main benches at tt (or `CORNER=...`), `make headroom` writes the VDS - Vdsat table of every transistor at both slow corners to doc/headroom.txt, and `make budget` runs the block measurement of the trim residual budget.
 
 ## Pins
 
