@@ -76,8 +76,9 @@ Second-group diode and copies at different VDS
 Half-leg resistors off the 2:1 ratio
    The kit's rppd model adds an offset to the drawn width and a fixed end
    resistance, so the 4 um R5 and R6 sections at 30.5 um were not exactly
-   twice the 16 um, 1 kOhm sections. Their length was set to 30.58 um for an
-   exact 2:1.
+   twice the 1 kOhm sections. Their length was set to 30.58 um for an exact
+   2:1, which holds within 0.02 % against the 1 kOhm sections of both sizes
+   below.
 
 Diode cascodes short of Vdsat + 100 mV at ss_125_3v0
    make headroom (schematic) gives M52 and M53 77 mV (hs = 1) and 52 mV
@@ -89,9 +90,9 @@ Diode cascodes short of Vdsat + 100 mV at ss_125_3v0
    of VSG52 from I_B to 1.45 I_B, whatever VBPC is. At ss_125_3v0 the two
    margins add up to 205 mV at hs = 1 and 195 mV at hs = 0 against the
    200 mV needed. This is attempt 1 on the margin, which stays on the
-   pending list. Rows function and bandwidth_hs are met at ss_125_3v0 with
-   M53 in triode at the trough, because the cascode lies inside the diode
-   loop.
+   pending list. Rows function and bandwidth_hs are met at ss_125_3v0 in
+   the sign-off run with M53 in triode at the trough, because the cascode
+   lies inside the diode loop.
 
 Source-resistor term of the trim residual over budget
    The block run of the residual budget (make budget, 20 seeds, tt,

@@ -26,7 +26,7 @@ First-group source resistors     XR17, XR18, XR3, XR4, XR5, XR6 (all sections)  
 Range bypass switches            XM23 to XM28 (all units)                       48        0.02
 Second group and trim segments   XM11, XM12, XM13 units, XM11B0 to XM11B4,      116       0.10
                                  XM47 to XM51
-Everything at once               every MOS and rppd instance of the core        314       0.14
+Everything at once               every MOS and rppd instance of the core        321       0.14
 ================================ ============================================== ========= ==========
 
 The first-group budget is the root-sum-square of its threshold term (0.04 %)
@@ -59,9 +59,10 @@ and temperature and the difference between the 40 % step and the small-signal
 gain, and this is what the one-sigma terms allocate. The worst sample of
 everything at once is compared, residue included, with 0.69 %.
 
-Every node carries a 1e12 Ohm shunt (option rshunt), because about one run in
-thirty otherwise failed gmin and source stepping at the internal nodes of the
-rppd model. The shunts move A_cd by less than 1e-6 % of alpha.
+Every node carries a 1e12 Ohm shunt (option rshunt), which helps the
+operating points at these tolerances converge at the internal nodes of the
+rppd model. On seed 1 of everything at once, a run without the shunts found
+the same code and moved A_cd by about 1e-8, which is 1e-6 % of alpha.
 
 Running the script
 ------------------

@@ -293,8 +293,8 @@ clb lb MID 0.2p
 
 .control
 set num_threads=1
-* rshunt lets the tight-tolerance operating points converge. without it about one run in thirty
-* fails gmin and source stepping at the rppd internal nodes. the 1e12 ohm shunts move a_cd by under 1e-6 %.
+* rshunt helps the tight-tolerance operating points converge at the rppd internal nodes.
+* the 1e12 ohm shunts move a_cd by about 1e-6 % of alpha.
 option reltol=1e-6 vntol=1e-9 abstol=1e-15 rshunt=1e12
 
 * search at hs = 0, 27 c
