@@ -14,14 +14,15 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+# the search rule is the product bench's own
+from trim import LSB, MIDSCALE, SEARCH_TEMP, STEP, bias_current, lsb_response
+from trim import SEARCH_VDD as VDD
+
 CORE = ROOT / "ip" / "cmff_core.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
-VDD = 3.3
-SEARCH_TEMP = 27
-STEP = 0.2
-LSB = 1 / 256
-MIDSCALE = 16
 RANGES = (0, 1)
 TEMPS = (-40, 27, 125)
 CONDITIONS = [(hs, temp) for hs in RANGES for temp in TEMPS]
@@ -59,16 +60,7 @@ GROUPS = [
 
 
 def bias_unit(hs):
-    return 3.125e-6 * (1 + 3 * hs)
-
-
-def bias_current(hs):
-    return 20 * bias_unit(hs)
-
-
-def lsb_response():
-    """Change of the search response for one LSB of beta_a in the low-power range."""
-    return 2 * STEP * bias_current(0) * LSB
+    return bias_current(hs) / 20
 
 
 # netlist copies
