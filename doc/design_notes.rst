@@ -41,7 +41,8 @@ Cascode bias at 2.2 V, unit NC in triode
 Range switches with 0.1 V of overdrive
    NMOS switches gated by an internal copy of HS sat near the VBP node (2.2 V)
    and, with the body effect, were nearly off at ff_125_3v6. PMOS switches gated
-   by HSB now have at least 1.85 V of drive and drop 11 to 30 mV.
+   by HSB now have at least 1.85 V of drive and drop 11 to 30 mV (operating
+   point of the whole buffer at every corner, hs = 1).
 
 CMFF mirrors
 ------------
@@ -57,8 +58,9 @@ Low-power margins near zero at 1.45 I_B
 
 Well buffer rang with 7 to 11 degrees of phase margin
    A shunt device of 370 uS moved the crossover past the pole of the well
-   node. The shunt is now 4/2 um with 1.35 pF at its internal node, giving at
-   least 71 degrees at every corner.
+   node. The shunt is now 4/2 um with 1.35 pF at its internal node. A 1 uA
+   step into the well then dips it by 16 mV (hs = 0) and 6 mV (hs = 1) and
+   rebounds by 0.05 mV at most (cmff_well, tt).
 
 Diode and output drains at different VSD
    The first cut left M17 at VSD 0.94 V against 0.61 V for M3 (tt), and the
@@ -83,7 +85,8 @@ Half-leg resistors off the 2:1 ratio
 Diode cascodes short of Vdsat + 100 mV at ss_125_3v0
    make headroom (schematic) gives M52 and M53 77 mV (hs = 1) and 52 mV
    (hs = 0) at rest at ss_125_3v0, and -217 mV and -176 mV on the side that
-   carries 0.55 I_B at the differential peak. The diode's VSG is shared by
+   carries 0.55 I_B at the differential peak (-6 mV and 45 mV on that side
+   at ss_m40_3v0). The diode's VSG is shared by
    M17 and its cascode, so moving VBPC trades M52 at rest against M17 at
    1.45 I_B one for one. The VSD of M17 at 1.45 I_B and of M52 at I_B add up
    to VSG17 at I_B less 0.45 of the resistor drop (0.11 V) and less the rise

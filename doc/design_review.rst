@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work. The table holds each fault that the
 review found, how the plan was changed, and what in this project covers it now.
 A second reading of the changed plan added the cases R1 to R3, which were found
-by reading alone and are checked here where a short run can show them.
+by reading alone and are checked here where a short run can show them. The
+figures of the failing cases are the review's estimates from the plan, and
+figures from this project's runs name their bench.
 
 .. list-table::
    :header-rows: 1
