@@ -32,7 +32,7 @@ pending:
 	@cat signoff/pending
 
 headroom:
-	$(PYTHON) scripts/headroom.py --corner ss_m40_3v0 --corner ss_125_3v0 > doc/headroom.txt; status=$$?; cat doc/headroom.txt; exit $$status
+	$(PYTHON) scripts/headroom.py --jobs 4 > doc/headroom.txt; status=$$?; cat doc/headroom.txt; exit $$status
 
 budget:
 	$(PYTHON) scripts/trim_budget.py

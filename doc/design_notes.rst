@@ -97,6 +97,29 @@ Diode cascodes short of Vdsat + 100 mV at ss_125_3v0
    the sign-off run with M53 in triode at the trough, because the cascode
    lies inside the diode loop.
 
+Diode cascodes held by one static VBPC at the in-phase peaks
+   With the full scale at 0.4 and 1.6 I_B per side, VBPC stays put while
+   each side's source node moves by R (I_hi - I_lo). The margin of M17 at
+   the high current plus that of M53 at the low current does not depend on
+   VBPC, and make headroom gave about -250 mV for it at the in-phase peaks
+   at ss_125_3v0. Attempt 2 gives each side its own cascode gate. A copy of
+   the diode current at 1/20 (M57A, M57B) runs through sections of 20 times
+   the leg's resistance, so its source follows S17 or S18, and an NMOS mirror
+   feeds the same current to a bias leg on the same sections with a triode
+   device (M37A, M37B) and a diode at a tenth of the M52 density (M38A,
+   M38B). The bias leg has a fifth section that stays in at low power only.
+   make headroom (schematic, every corner and both crossings) then keeps
+   M17 and M18 at 53 mV or more (ff_125_3v6, hs = 0, 0.4 I_B), M52 and M53
+   at 56 mV (ff_125_3v6 with worst-case passives, hs = 0, 0.4 I_B), M3 and
+   M4 at 59 mV and M5 and M6 at 61 mV (ss_125_3v0, hs = 0, 0.4 I_B), and
+   M19 and M20 at 72 mV (ss_125_3v0, hs = 1, 1.6 I_B). The cross sum is at
+   least 159 mV, at ff_125_3v6 with worst-case passives, hs = 0. There the
+   M17 and M52 margins of one side add up to only 130 mV at 0.4 I_B, because
+   the diode's VSG is little more than the threshold at the hot fast corner
+   and low current, so no split of the VSG meets 100 mV on both. The
+   bandwidth at ss_125_3v0, hs = 1, moved from 118.8 to 118.1 MHz with the
+   copy's gate on DA (ac, schematic).
+
 Source-resistor term of the trim residual over budget
    The block run of the residual budget (make budget, 20 seeds, tt,
    schematic) gave 0.060 % against 0.05 % for the first-group source

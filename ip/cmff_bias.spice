@@ -1,4 +1,4 @@
-.subckt cmff_bias VDD VSS HS HSB VBN VBNC VNW VBPC VBNC2
+.subckt cmff_bias VDD VSS DA DB HS HSB VBN VBNC VNW VBPCA VBPCB VBNC2
 
 * well replica
 * 20 kohm section, the same drop at i_u
@@ -31,30 +31,49 @@ XC1 F30 VDD cap_cmim w=30u l=30u
 * 0.6 pf
 XC2 VNW VDD cap_cmim w=20u l=20u
 
-* pmos cascode bias
-* three 20 kohm units at high speed, so m3 keeps one extra drop of headroom. eleven at low
-* power, where the smaller vdsat of m3 leaves room to lift the m52 and m53 drains.
-XR37_1 VDD T37_1 VSS rppd w=1u l=76.7u
-XR37_2 T37_1 T37_2 VSS rppd w=1u l=76.7u
-XR37_3 T37_2 T37_3 VSS rppd w=1u l=76.7u
-XR37_4 T37_3 T37_4 VSS rppd w=1u l=76.7u
-XR37_5 T37_4 T37_5 VSS rppd w=1u l=76.7u
-XR37_6 T37_5 T37_6 VSS rppd w=1u l=76.7u
-XR37_7 T37_6 T37_7 VSS rppd w=1u l=76.7u
-XR37_8 T37_7 T37_8 VSS rppd w=1u l=76.7u
-XR37_9 T37_8 T37_9 VSS rppd w=1u l=76.7u
-XR37_10 T37_9 T37_10 VSS rppd w=1u l=76.7u
-XR37_11 T37_10 S37 VSS rppd w=1u l=76.7u
-* 1.8 kohm against the 60 kohm section
-XM39 T37_8 HSB VDD VDD sg13_hv_pmos w=2.7u l=0.4u
-* twice the m29 width, deep in triode under m38
-XM37 D37 VBPC S37 VNW sg13_hv_pmos w=7.2u l=0.5u
-* m19 density at i_u, so its vgs tracks m19 and m52
-XM38 VBPC VBPC D37 VDD sg13_hv_pmos w=10u l=0.5u
-* unit nc
-XM40 VBPC VBNC N40 VSS sg13_hv_nmos w=10u l=1u
-* unit n
-XM41 N40 VBN VSS VSS sg13_hv_nmos w=10u l=2u
+* side a cascode bias
+* copy of the side a current at 1/20, through sections like the legs', so s57a follows s17
+XR57A_1 VDD T57A_1 VSS rppd w=1u l=76.7u
+XR57A_2 T57A_1 T57A_2 VSS rppd w=1u l=76.7u
+XR57A_3 T57A_2 T57A_3 VSS rppd w=1u l=76.7u
+XR57A_4 T57A_3 S57A VSS rppd w=1u l=76.7u
+* 600 ohm, as m32
+XM58A T57A_3 HSB VDD VDD sg13_hv_pmos w=8u l=0.4u
+* one twentieth of the diode leg
+XM57A D57A DA S57A VNW sg13_hv_pmos w=3.6u l=0.5u
+XM59A D57A D57A VSS VSS sg13_hv_nmos w=4u l=2u
+XM60A VBPCA D57A VSS VSS sg13_hv_nmos w=4u l=2u
+* bias leg on the same sections, so vbpca moves with s17 and the m17 drain keeps its vsd.
+* the fifth section adds one leg drop at low power only, where the overdrives are smallest.
+XR37A_1 VDD T37A_1 VSS rppd w=1u l=76.7u
+XR37A_2 T37A_1 T37A_2 VSS rppd w=1u l=76.7u
+XR37A_3 T37A_2 T37A_3 VSS rppd w=1u l=76.7u
+XR37A_4 T37A_3 T37A_4 VSS rppd w=1u l=76.7u
+XR37A_5 T37A_4 S37A VSS rppd w=1u l=76.7u
+XM39A T37A_4 HSB VDD VDD sg13_hv_pmos w=8u l=0.4u
+* in triode, its vsd is part of the m17 margin
+XM37A D37A VBPCA S37A VNW sg13_hv_pmos w=2u l=0.5u
+* a tenth of the m52 density, so the extra overdrive over m52 grows with the current like vdsat17
+XM38A VBPCA VBPCA D37A VDD sg13_hv_pmos w=1u l=0.5u
+
+* side b cascode bias
+XR57B_1 VDD T57B_1 VSS rppd w=1u l=76.7u
+XR57B_2 T57B_1 T57B_2 VSS rppd w=1u l=76.7u
+XR57B_3 T57B_2 T57B_3 VSS rppd w=1u l=76.7u
+XR57B_4 T57B_3 S57B VSS rppd w=1u l=76.7u
+XM58B T57B_3 HSB VDD VDD sg13_hv_pmos w=8u l=0.4u
+XM57B D57B DB S57B VNW sg13_hv_pmos w=3.6u l=0.5u
+XM59B D57B D57B VSS VSS sg13_hv_nmos w=4u l=2u
+XM60B VBPCB D57B VSS VSS sg13_hv_nmos w=4u l=2u
+XR37B_1 VDD T37B_1 VSS rppd w=1u l=76.7u
+XR37B_2 T37B_1 T37B_2 VSS rppd w=1u l=76.7u
+XR37B_3 T37B_2 T37B_3 VSS rppd w=1u l=76.7u
+XR37B_4 T37B_3 T37B_4 VSS rppd w=1u l=76.7u
+XR37B_5 T37B_4 S37B VSS rppd w=1u l=76.7u
+XM39B T37B_4 HSB VDD VDD sg13_hv_pmos w=8u l=0.4u
+* in triode, as m37a
+XM37B D37B VBPCB S37B VNW sg13_hv_pmos w=2u l=0.5u
+XM38B VBPCB VBPCB D37B VDD sg13_hv_pmos w=1u l=0.5u
 
 * nmos cascode bias
 * copy of m29 with its own replica leg

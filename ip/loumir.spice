@@ -8,8 +8,8 @@
 xbias VDD VSS IREF HS VBN VBNC VBP HSB biasgen
 xinputa VDD VSS INA FBA DA VBN VBNC VBP rgc
 xinputb VDD VSS INB FBB DB VBN VBNC VBP rgc
-xcorebias VDD VSS HS HSB VBN VBNC VNW VBPC VBNC2 cmff_bias
-xcore VDD VSS DA DB OUTA OUTB HS HSB VNW VBPC VBPC VBNC2 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
+xcorebias VDD VSS DA DB HS HSB VBN VBNC VNW VBPCA VBPCB VBNC2 cmff_bias
+xcore VDD VSS DA DB OUTA OUTB HS HSB VNW VBPCA VBPCB VBNC2 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
 
 * estimated wire loads, dropped once the core is extracted
 xwire_da DA VSS cparasitic c=40f

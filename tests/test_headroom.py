@@ -39,7 +39,34 @@ def operating_point(first, second):
         "n.xdut.xb.nsg13_hv_nmos": {"vds": second, "vdss": 0.3, "ids": 1e-4},
         "n.xdut.xsw.nsg13_hv_nmos": {"vds": 0.01, "vdss": 0.3, "ids": 1e-4},
         "n.xdut.xleg.nsg13_hv_nmos": {"vds": 0.0, "vdss": 0.3, "ids": 1e-13},
+        **diode_pairs(0.5, 0.5, 0.5, 0.5),
     }
+
+
+def diode_pairs(diode_a, cascode_b, diode_b, cascode_a):
+    return {
+        "n.xdut.xm17_1.nsg13_hv_pmos": {"vds": diode_a, "vdss": 0.2, "ids": 1e-4},
+        "n.xdut.xm53.nsg13_hv_pmos": {"vds": cascode_b, "vdss": 0.1, "ids": 1e-4},
+        "n.xdut.xm18_1.nsg13_hv_pmos": {"vds": diode_b, "vdss": 0.2, "ids": 1e-4},
+        "n.xdut.xm52.nsg13_hv_pmos": {"vds": cascode_a, "vdss": 0.1, "ids": 1e-4},
+    }
+
+
+@pytest.mark.parametrize("low_case, high_case", [("a_low", "a_high"), ("a_high", "a_low")])
+def test_cross_sum_takes_the_worst_pair_and_case(low_case, high_case):
+    results = {
+        low_case: diode_pairs(0.25, 0.30, 0.40, 0.40),
+        high_case: diode_pairs(0.40, 0.40, 0.20, 0.40),
+    }
+    total, where = headroom.cross_sum(results)
+    assert total == pytest.approx(250)
+    assert where == f"xm17_1 + xm53, {low_case}"
+
+
+def test_cross_sum_fails_without_a_diode_pair():
+    results = {"rest": {"n.xdut.xm17_1.nsg13_hv_pmos": {"vds": 0.4, "vdss": 0.2, "ids": 1e-4}}}
+    with pytest.raises(ValueError):
+        headroom.cross_sum(results)
 
 
 @pytest.mark.parametrize("first, second, name", [(0.45, 0.35, "xdut.xb"), (0.35, 0.45, "xdut.xa")])
