@@ -1,24 +1,45 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := ac impedance loop idd tran startup trim
 CORNERS := tt ss_m40_3v0 ss_125_3v0 ff_m40_3v6 ff_125_3v6
 CORNER ?= tt
+.PHONY: sim corners test check pytest layout picture signoff pending headroom crossings mc budget clean
 
-.PHONY: sim corners test pytest signoff pending headroom budget clean
-
-sim:
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/loumir.toml $$bench --corner $(CORNER) --samples 0 --at hs=0,1 | grep -v '^row ' || exit 1; \
-	done
+sim: check
+	$(PYTHON) scripts/typical.py --corner $(CORNER)
 
 corners:
 	@for corner in $(CORNERS); do $(MAKE) --no-print-directory sim CORNER=$$corner || exit 1; done
 
-test: pytest signoff
+test: check pytest layout signoff
+
+$(VENV)/installed: requirements.txt
+	@command -v python3 >/dev/null || { echo "missing: python3"; exit 1; }
+	python3 -m venv $(VENV) || { echo "missing: the venv module of python3 (apt-get install python3-venv)"; exit 1; }
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+check: $(VENV)/installed
+	@missing=0; \
+	for tool in ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing: $$tool is not on PATH"; missing=1; }; \
+	done; \
+	[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "missing: PDK_ROOT does not hold ihp-sg13g2"; missing=1; }; \
+	$(PYTHON) -c "import pytest, klayout.db" 2>/dev/null || { echo "missing: pytest or klayout for $(PYTHON), run $(PYTHON) -m pip install -r requirements.txt"; missing=1; }; \
+	[ $$missing = 0 ] && echo "check: ngspice, signoff, the kit and the Python packages are present"; \
+	exit $$missing
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/cmff_core.py build/gds/cmff_core.gds
+
+picture: layout
+	$(PYTHON) layout/render.py build/gds/cmff_core.gds doc/cmff_core_layout.png
 
 signoff: pending
 	@for config in $(CONFIGS); do \
@@ -33,6 +54,12 @@ pending:
 
 headroom:
 	$(PYTHON) scripts/headroom.py --jobs 4 > doc/headroom.txt; status=$$?; cat doc/headroom.txt; exit $$status
+
+crossings: check
+	$(PYTHON) scripts/crossings.py --jobs 4
+
+mc: check
+	$(PYTHON) scripts/mc.py --samples 200 --jobs 4
 
 budget:
 	$(PYTHON) scripts/trim_budget.py

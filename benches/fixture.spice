@@ -1,8 +1,10 @@
 * product testbench fixture
-.param ib = {62.5u*(1 + 3*hs)}
+.param iref_current = 10u
+* i_b follows iref, 62.5 ua at low power with the nominal 10 ua
+.param ib = {6.25*iref_current*(1 + 3*hs)}
 .param code = 16
 
-iref 0 iref 10u
+iref 0 iref {iref_current}
 riref iref 0 10meg
 
 ehs hs_drive 0 vdd 0 {hs}

@@ -18,7 +18,7 @@ xloadb outb mid load
 * loop-gain probes in series with the M7 gates, which draw no dc current
 vprobea fba ina dc 0 ac {probe_a}
 vprobeb fbb inb dc 0 ac {probe_b}
-xdut vdd 0 ina inb fba fbb outa outb iref hs trim4 trim3 trim2 trim1 trim0 loumir_open
+xdut vdd 0 ina inb fba fbb outa outb iref hs trim4 trim3 trim2 trim1 trim0 welld welld loumir_open
 
 .control
 let pm_deg = 360

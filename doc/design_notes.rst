@@ -178,3 +178,46 @@ Startup bench stopped at ff_m40_3v6 with a time step too small
    (7.59 us, hs = 0), and rshunt or a lower gmin did not remove it. With
    RELTOL 1e-4 both ranges settle at every corner (startup, schematic), so
    the startup deck now runs at that tolerance.
+
+Per-side cascode bias with the triode device at the old size
+   The first cut of the per-side bias kept M37A and M37B at 7.2 um by
+   0.5 um with a diode at the M52 density. Deep in triode, M37A dropped
+   almost nothing, so VBPCA sat too high and M17 fell 138 to 211 mV into
+   triode at ff_125_3v6 (make headroom, schematic). A narrower triode device
+   alone moved the margin from M52 to M17 far more at high speed than at
+   low power, because its drop grows with the current. The diode went to a
+   tenth of the M52 density, whose extra overdrive grows like Vdsat17, the
+   triode device to 2 um by 0.5 um, and the bias leg got a fifth section
+   that stays in at low power only.
+
+Segment weights lost between operating points
+   The weights bench kept each code's output in a vector, but every op
+   opens a new plot, and the vectors of earlier codes were no longer found.
+   The readings are now kept in a list variable, which lives outside the
+   plots.
+
+Own layout measurements not read by the sign-off
+   The rule and leg-metal scripts printed "name value", which the sign-off
+   does not read as a figure. They now print "name = value", like the decks.
+
+Well loop reversed in a stand-in read as a pass
+   With the loop's sign reversed in a behavioural stand-in, the well bench
+   read 227.7 deg at the unity crossing. A bias point now counts only when a
+   crossing was found and its margin is 180 deg or less, and the bench prints
+   its figure only when all three bias points count.
+
+Core weights bench without an operating point at the IREF crossings
+   make crossings found no operating point for the weights bench at tt with
+   IREF at 8 uA (hs = 1) and 12 uA (both ranges). Gmin and source stepping
+   met a singular matrix at the internal nodes of the rppd sections at the
+   bench's tight tolerances. A 1e12 Ohm shunt on every node (option rshunt),
+   as in the trim bench, lets all twelve crossing runs converge, and the
+   three rows are met there (weights, extracted core).
+
+Headroom operating point lost at ss_m40_3v0 with best-case passives
+   After the bias cell was split into its open variant and a wrapper, the
+   headroom deck found no operating point at ss_m40_3v0 with best-case
+   passives, hs = 1, at rest (singular matrix at the rppd internal nodes,
+   then gmin and source stepping failed). The deck now sets a 1e12 Ohm
+   shunt on every node, as the trim and weights benches do, and every
+   corner, crossing and case converges.

@@ -163,10 +163,11 @@ figures from this project's runs name their bench.
      - Once the core is drawn, every loumir deck uses its extracted netlist
        without the core's estimated wire loads, and the D-node capacitance
        gets a row of its own.
-     - Not built yet. The pending entry of the drawn core says that every
-       row runs on the schematic until then. The case was shown on the
-       schematic by adding 0.8 pF at DA and DB (about 1.15 pF in all), which
-       took bandwidth_hs from 147.8 to 78.9 MHz (bench ac, tt, hs = 1).
+     - Every loumir row runs on the extracted core, whose wiring on DA and
+       DB is held by rows diode_wiring and diode_coupling (see DR23). The
+       case was shown on the schematic by adding 0.8 pF at DA and DB (about
+       1.15 pF in all), which took bandwidth_hs from 147.8 to 78.9 MHz
+       (bench ac, tt, hs = 1).
    * - R2
      - With currents taken out of the outputs, the output at +20 % minus the
        output at -20 % rises with the code, so the rule "keep while the
@@ -187,4 +188,72 @@ figures from this project's runs name their bench.
      - A row in the core's own configuration holds each segment's measured
        weight to its binary design value, and the planted trim-weight fault
        aims at that row.
-     - Not built yet. The row and the fault are on the pending list.
+     - Row segment_weight of the core's configuration (bench weights on the
+       extracted core), and the planted fault trim_weight, which joins the
+       4 LSB units in parallel in schematic and layout alike and fails that
+       row.
+   * - DR17
+     - The function bench put the common-mode sine in quadrature, so each
+       input peaked at 0.447 I_B and M1 saw 0.55 to 1.45 I_B. Ground bounce
+       has no fixed phase to the signal, and in phase M1 carries 0.4 to
+       1.6 I_B.
+     - serious
+     - The full scale is 0.4 I_B differential plus 0.2 I_B common mode in
+       phase. The function bench runs both phases and prints the worse, and
+       the headroom table is taken at 0.4 and 1.6 I_B on each side in both
+       orders.
+     - Rows function and function_typical (tran, both phases). make headroom
+       at every corner and both passive crossings, whose remaining shortfalls
+       are on the pending list.
+   * - DR18
+     - The headroom table covered the slow corners only, while M52 and M53
+       are tightest at ff_125_3v6 and with fast MOS and worst-case passives.
+     - serious
+     - The table covers all five corners and both passive crossings. The
+       remedies of this finding were replaced by those of DR21.
+     - make headroom (schematic). The figures that still miss Vdsat +
+       100 mV are on the pending list with the attempts in the design notes.
+   * - DR19
+     - The loop bench measured at rest only, and 0.6 I_B into each input
+       took the margin at ff_m40_3v6, hs = 0, from 64.5 to 57.9 deg.
+     - moderate
+     - The loop bench reads the worst of rest and 0.6 I_B into and out of
+       both inputs.
+     - Row phase_margin (loop, three bias points).
+   * - DR20
+     - The untrimmed error of a sample differs between the ranges, so the
+       low-power code loses some rejection at high speed, down to 49.1 dB at
+       ff_125_3v6 on the schematic.
+     - observation
+     - None needed for the 40 dB row. The residual is recorded per range.
+     - Row cmrr (trim bench, 30 samples). The 200-sample run (make mc) and
+       its per-range residual are in the trim budget note.
+   * - DR21
+     - One static VBPC served both sides, so the margin of M17 at the high
+       current and that of M53 at the low current had to hold together,
+       and their sum, from which VBPC cancels, was about -250 mV at the
+       in-phase peaks at ss_125_3v0.
+     - serious
+     - Each side's cascode gates come from its own bias leg, fed by a copy of
+       that side's current through sections like the leg's.
+     - make headroom prints the cross sum at every corner and crossing. The
+       remaining shortfall at the hot fast corner is on the pending list.
+   * - DR22
+     - Series metal between a source resistor and its sources is not seen by
+       a capacitance-only extraction, and 10 Ohm in one high-speed leg took
+       the worst held-code CMRR from 49.1 to 41.4 dB at ff_125_3v6.
+     - serious
+     - The source straps are drawn with equal geometry, and the series metal
+       of each leg is measured from the drawn geometry.
+     - Row leg_metal of the core's configuration (scripts/leg_metal.py,
+       0.5 Ohm or less between legs that must match).
+   * - DR23
+     - The diode node's capacitance is mostly the first group's gates
+       (0.405 pF with no wiring), so a limit on the whole node fails for any
+       layout. The bandwidth can afford about 150 fF of wiring on each node
+       and 50 fF between them.
+     - moderate
+     - The core's rows hold the extracted wiring of DA and DB, and the DA and
+       DB straps run on opposite sides of the unit array.
+     - Rows diode_wiring and diode_coupling of the core's configuration
+       (extracted netlist), and row bandwidth_hs on the extracted core.

@@ -4,9 +4,9 @@ Trim residual budget
 The trim code is found once, in the low-power range at 27 C and 3.3 V, and is
 held in both ranges from -40 to 125 C. The common-mode-to-differential gain
 that it leaves is budgeted at one sigma, one term for each group of devices.
-scripts/trim_budget.py measures each term on the schematic CMFF core
-(ip/cmff_core.spice with ip/cmff.spice and ip/trim.spice) by letting one group
-of devices draw mismatch at a time.
+scripts/trim_budget.py measures each term on the schematic CMFF core and its
+bias (ip/cmff_core.spice with ip/trim.spice, and ip/cmff_bias.spice) by letting
+one group of devices draw mismatch at a time.
 
 Method
 ------
@@ -26,7 +26,7 @@ First-group source resistors     XR17, XR18, XR3, XR4, XR5, XR6 (all sections)  
 Range bypass switches            XM23 to XM28 (all units)                       48        0.02
 Second group and trim segments   XM11, XM12, XM13 units, XM11B0 to XM11B4,      116       0.10
                                  XM47 to XM51
-Everything at once               every MOS and rppd instance of the core        321       0.14
+Everything at once               every MOS and rppd instance of core and bias   337       0.14
 ================================ ============================================== ========= ==========
 
 The first-group budget is the root-sum-square of its threshold term (0.04 %)
@@ -92,22 +92,22 @@ Result
 ------
 
 This is a block run of the schematic core at tt (3.3 V) with ideal bias, over
-seeds 1 to 20, made with the command above on the netlists with first-group
-resistor sections of 1530 um2. The table gives the one-sigma spread of the
+seeds 1 to 20, made with the command above (two runs at a time, 19 minutes) on
+the netlists with per-side cascode bias. The table gives the one-sigma spread of the
 residual less the search's own residue, in % of alpha.
 
 ================================ ======== ======== ======== ======== ======== ======== ======== ======== ========
 Group                            hs=0     hs=0     hs=0     hs=1     hs=1     hs=1     Worst    Budget   Status
                                  -40 C    27 C     125 C    -40 C    27 C     125 C
 ================================ ======== ======== ======== ======== ======== ======== ======== ======== ========
-First-group transistors          0.0089   0.0008   0.0111   0.0248   0.0365   0.0529   0.0529   0.064    within
-First-group source resistors     0.0004   0.0000   0.0005   0.0480   0.0468   0.0450   0.0480   0.05     within
-Range bypass switches            0.0000   0.0000   0.0000   0.0113   0.0132   0.0160   0.0160   0.02     within
+First-group transistors          0.0101   0.0012   0.0117   0.0254   0.0384   0.0566   0.0566   0.064    within
+First-group source resistors     0.0004   0.0000   0.0005   0.0482   0.0471   0.0455   0.0482   0.05     within
+Range bypass switches            0.0000   0.0000   0.0000   0.0114   0.0133   0.0162   0.0162   0.02     within
 Second group and trim segments   0.0210   0.0018   0.0288   0.0340   0.0544   0.0753   0.0753   0.10     within
-Everything at once               0.0251   0.0021   0.0335   0.0610   0.0745   0.0988   0.0988   0.14     within
+Everything at once               0.0191   0.0013   0.0259   0.0748   0.0848   0.1003   0.1003   0.14     within
 ================================ ======== ======== ======== ======== ======== ======== ======== ======== ========
 
-Every term is within its budget, and everything at once is 0.099 % against
+Every term is within its budget, and everything at once is 0.100 % against
 0.14 %. The first-group source resistors come closest, with 0.048 % against
 0.05 %. Their term appears only in the high-speed range, where three of the
 four sections of each leg are bypassed, so the code found through all four
@@ -122,18 +122,17 @@ below for reference.
 Group                            hs=0     hs=0     hs=0     hs=1     hs=1     hs=1
                                  -40 C    27 C     125 C    -40 C    27 C     125 C
 ================================ ======== ======== ======== ======== ======== ========
-First-group transistors          0.0789   0.0869   0.0982   0.1016   0.1126   0.1278
-First-group source resistors     0.0390   0.0387   0.0382   0.0683   0.0668   0.0647
-Range bypass switches            0.0000   0.0000   0.0000   0.0113   0.0132   0.0160
-Second group and trim segments   0.0913   0.0831   0.0783   0.0608   0.0703   0.0821
-Everything at once               0.1145   0.1135   0.1168   0.0988   0.1159   0.1364
-Everything at once, mean         -0.0306  -0.0101  0.0139   0.0224   0.0449   0.0642
+First-group transistors          0.0857   0.0947   0.1070   0.1118   0.1248   0.1425
+First-group source resistors     0.0391   0.0388   0.0382   0.0686   0.0672   0.0653
+Range bypass switches            0.0000   0.0000   0.0000   0.0114   0.0133   0.0162
+Second group and trim segments   0.0913   0.0830   0.0783   0.0608   0.0703   0.0821
+Everything at once               0.1010   0.0932   0.0884   0.1014   0.1044   0.1131
+Everything at once, mean         -0.0213  -0.0244  -0.0294  -0.0366  -0.0359  -0.0353
 ================================ ======== ======== ======== ======== ======== ========
 
-The untrimmed spread at the search's conditions is 0.124 % for everything at
-once, well under one LSB (0.39 %), so the search found codes 15 and 16 and
+The untrimmed spread at the search's conditions is 0.163 % for everything at
+once, well under one LSB (0.39 %), so the search found codes 16 and 17 and
 mostly leaves the untrimmed error in place. The mean of everything at once
-moves by 0.095 % of alpha from the low-power range at -40 C to the high-speed
-range at 125 C, a systematic term that the one-sigma budget does not carry.
-The worst sample of everything at once is +0.340 % (seed 11, hs = 1, 125 C)
-against 0.69 %.
+moves by 0.015 % of alpha over both ranges and temperatures, against 0.095 %
+with the one shared cascode bias of the first circuit. The worst sample of
+everything at once is -0.209 % (seed 7, hs = 1, 125 C) against 0.69 %.

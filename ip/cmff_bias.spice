@@ -1,4 +1,4 @@
-.subckt cmff_bias VDD VSS DA DB HS HSB VBN VBNC VNW VBPCA VBPCB VBNC2
+.subckt cmff_bias_open VDD VSS DA DB HS HSB VBN VBNC VNW VBPCA VBPCB VBNC2 F30 G31
 
 * well replica
 * 20 kohm section, the same drop at i_u
@@ -25,7 +25,7 @@ XM36 N35 VBN VSS VSS sg13_hv_nmos w=10u l=2u
 * the shunt sits in triode with only the 0.25 v drop across it. with c1, its low gm holds the
 * loop above 65 degrees of phase margin against c2 and the well capacitance.
 * w/l of 2 for a low gm in triode
-XM31 VNW F30 VDD VDD sg13_hv_pmos w=4u l=2u
+XM31 VNW G31 VDD VDD sg13_hv_pmos w=4u l=2u
 * 1.35 pf
 XC1 F30 VDD cap_cmim w=30u l=30u
 * 0.6 pf
@@ -96,4 +96,8 @@ XR45_3 T45_2 T45_3 VSS rppd w=1u l=76.7u
 XR45_4 T45_3 VSS VSS rppd w=1u l=76.7u
 * source on vss for full gate drive, 0.7 kohm against the 60 kohm it bypasses
 XM46 T45_1 HS VSS VSS sg13_hv_nmos w=2u l=0.45u
+.ends cmff_bias_open
+
+.subckt cmff_bias VDD VSS DA DB HS HSB VBN VBNC VNW VBPCA VBPCB VBNC2
+XOPEN VDD VSS DA DB HS HSB VBN VBNC VNW VBPCA VBPCB VBNC2 F30 F30 cmff_bias_open
 .ends cmff_bias

@@ -122,8 +122,10 @@ def deck(corner, hs, share_a, share_b):
         "xloada outa mid load",
         "xloadb outb mid load",
         "xdut vdd 0 ina inb outa outb iref hs trim4 trim3 trim2 trim1 trim0 loumir",
+        ".option rshunt=1e12",
         ".control",
         "op",
+        "print v(ina) v(inb)",
         *(f"print @{name}[vds] @{name}[vdss] @{name}[ids]" for name in transistors()),
         ".endc",
         ".end",
@@ -131,6 +133,22 @@ def deck(corner, hs, share_a, share_b):
 
 
 PRINTED = re.compile(r"^@(\S+)\[(vds|vdss|ids)\]\s*=\s*(\S+)$")
+INPUT = re.compile(r"^v\((ina|inb)\)\s*=\s*(\S+)$")
+
+
+def parse_inputs(text):
+    """Both input node voltages from ngspice's 'print v(ina) v(inb)'."""
+    found = {}
+    for line in text.splitlines():
+        match = INPUT.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"garbled value: {line.strip()}") from None
+    if set(found) != {"ina", "inb"}:
+        raise ValueError("no input node voltage in the output")
+    return found
 
 
 def parse_print(text, expected):
@@ -159,7 +177,7 @@ def simulate(corner, hs, case, workdir):
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, capture_output=True, text=True, env=environment)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed at {corner} hs={hs} {case}: {result.stdout[-1500:]}{result.stderr[-1500:]}")
-    return parse_print(result.stdout, transistors())
+    return parse_print(result.stdout, transistors()), parse_inputs(result.stdout)
 
 
 def short_name(device):
@@ -215,12 +233,16 @@ def main(argv=None):
     runs = [(corner, hs, case) for corner in corners for hs in args.hs or (1, 0) for case in cases]
     with tempfile.TemporaryDirectory() as workdir, ThreadPoolExecutor(args.jobs) as pool:
         done = dict(zip(runs, pool.map(lambda run: simulate(*run, workdir), runs)))
+        inputs = [value for run in runs for value in done[run][1].values()]
         for corner in corners:
             for hs in args.hs or (1, 0):
-                results = {case: done[(corner, hs, case)] for case in cases}
+                results = {case: done[(corner, hs, case)][0] for case in cases}
                 text, worst = table(corner, hs, results, transistors())
                 print(text)
+                levels = [value for case in cases for value in done[(corner, hs, case)][1].values()]
+                print(f"  input nodes: {min(levels):.3f} to {max(levels):.3f} V")
                 failures += worst[1] < 100 or cross_sum(results)[0] < CROSS_SUM_NEEDED
+    print(f"input nodes over every run: {min(inputs):.3f} to {max(inputs):.3f} V")
     print(f"headroom: {failures} corner and range combinations below Vdsat + 100 mV")
     return 1 if failures else 0
 

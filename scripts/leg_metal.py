@@ -203,8 +203,8 @@ def main(argv=None):
         print(f"leg_metal: {error}", file=sys.stderr)
         return 2
     for leg in LEGS:
-        print(f"leg_ohm_{leg} {values[leg]:.4f}")
-    print(f"leg_mismatch_ohm {mismatch(values):.4f}")
+        print(f"leg_ohm_{leg} = {values[leg]:.4f}")
+    print(f"leg_mismatch_ohm = {mismatch(values):.4f}")
     return 0
 
 

@@ -172,9 +172,12 @@ def main(argv=None):
     for name, place in wide_places:
         print(f"rules: {name} wide-line space violated at ({place.x * dbu:.3f}, {place.y * dbu:.3f}) um",
               file=sys.stderr)
-    print(f"latchup_violations {latchup_count}")
-    print(f"latchup_worst_um {worst:.2f}")
-    print(f"wide_metal_violations {wide_count}")
+    print(f"latchup_violations = {latchup_count}")
+    if math.isfinite(worst):
+        print(f"latchup_worst_um = {worst:.2f}")
+    else:
+        print("rules: N+ diffusion with no substrate tie anywhere", file=sys.stderr)
+    print(f"wide_metal_violations = {wide_count}")
     return 0
 
 

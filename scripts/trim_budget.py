@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim residual budget of the cmff core, measured one mismatch group at a time."""
+"""Trim residual budget of the cmff core and its bias, measured one mismatch group at a time."""
 
 import argparse
 import csv
@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from trim import LSB, MIDSCALE, SEARCH_TEMP, STEP, bias_current, lsb_response
 from trim import SEARCH_VDD as VDD
 
-CORE = ROOT / "ip" / "cmff_core.spice"
+NETLISTS = (ROOT / "ip" / "cmff_core.spice", ROOT / "ip" / "cmff_bias.spice")
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 RANGES = (0, 1)
@@ -80,9 +80,13 @@ def statement_fields(statement):
     return " ".join([statement[0]] + [line[1:] for line in statement[1:]]).split()
 
 
-def netlist_files(top):
-    """The core and every file it includes, in include order."""
-    files = [Path(top).resolve()]
+def netlist_files(tops):
+    """The given netlists and every file they include, in include order."""
+    files = []
+    for top in tops:
+        top = Path(top).resolve()
+        if top not in files:
+            files.append(top)
     for path in files:
         for line in path.read_text().splitlines():
             fields = line.split()
@@ -139,13 +143,15 @@ def absolute_includes(text, folder):
     return re.sub(r"^(\.include\s+)(\S+)", replace, text, flags=re.IGNORECASE | re.MULTILINE)
 
 
-def write_netlists(workdir, core=CORE):
-    """Copies the core unchanged and once per group; returns each group's matched instances."""
-    files = netlist_files(core)
+def write_netlists(workdir, tops=NETLISTS):
+    """Copies the netlists unchanged and once per group; returns each group's matched instances."""
+    files = netlist_files(tops)
+    if len({path.name for path in files}) != len(files):
+        raise ValueError("two netlists share a file name, so their copies would overwrite each other")
     texts = {path: path.read_text() for path in files}
     instances = [item for text in texts.values() for item in kit_instances(text)]
     if not instances:
-        raise ValueError(f"no kit devices found below {core}")
+        raise ValueError(f"no kit devices found below {', '.join(str(top) for top in tops)}")
     names = [name for _, name in instances]
     if len(set(names)) != len(names):
         raise ValueError("an instance name appears in two subcircuits, so the groups are ambiguous")
@@ -236,16 +242,17 @@ echo "ac {hs} {temp} {kind} $&gain_re $&gain_im"
     return "\n".join(runs)
 
 
-def deck(core, seed, group):
+def deck(netlists, seed, group):
     unit = bias_unit(0)
     threshold = -0.5 * lsb_response()
+    includes = "\n".join(f".include {path}" for path in netlists)
     return f"""trim residual budget, {group}, seed {seed}
 .lib cornerMOShv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ_mismatch
 .lib cornerCAP.lib cap_typ
 .option seed={seed}
 .temp {SEARCH_TEMP}
-.include {core}
+{includes}
 
 vdd VDD 0 {VDD}
 vmid MID 0 {VDD / 2}
@@ -273,7 +280,8 @@ vpa pa 0 1
 iina 0 DA dc 0 ac 0
 iinb 0 DB dc 0 ac 0
 
-xcore VDD 0 DA DB OUTA OUTB HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
+xcorebias VDD 0 DA DB HS HSB VBN VBNC VNW VBPCA VBPCB VBNC2 cmff_bias
+xcore VDD 0 DA DB OUTA OUTB HS HSB VNW VBPCA VBPCB VBNC2 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
 
 * loads, sensed into the pins
 vsensea la OUTA 0
@@ -421,7 +429,7 @@ FAILURE = re.compile(r"\berror\b|aborted|timestep too small|iteration limit", re
 def simulate(workdir, group, seed):
     folder = workdir / group.key
     path = folder / f"seed_{seed}.sp"
-    path.write_text(deck(folder / CORE.name, seed, group.key))
+    path.write_text(deck([folder / top.name for top in NETLISTS], seed, group.key))
     env = dict(os.environ, PDK="ihp-sg13g2")
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, env=env,
                           capture_output=True, text=True)

@@ -10,6 +10,7 @@ BASE = {
     "zin_a": 40, "zin_b": 60, "zout_a": "200k", "zout_b": "300k",
     "loop_pole_a": "80meg", "loop_pole_b": "40meg",
     "idd_lp": "0.3m", "idd_hs": "1.2m", "settle_tau": "1u", "start_level": 0.8,
+    "well_gain": 1, "well_ka": 0, "well_kb": 0, "well_p1": "10k", "well_p2": "2meg",
 }
 
 
@@ -28,6 +29,15 @@ def margin(pole_second, resistance):
         gain = 100 / math.prod(math.hypot(1, middle / pole) for pole in poles)
         low, high = (middle, high) if gain > 1 else (low, middle)
     return 180 - math.degrees(sum(math.atan(low / pole) for pole in poles))
+
+
+def two_pole_margin(gain, first, second):
+    low, high = 1.0, 1e11
+    for _ in range(300):
+        middle = math.sqrt(low * high)
+        found = gain / (math.hypot(1, middle / first) * math.hypot(1, middle / second))
+        low, high = (middle, high) if found > 1 else (low, middle)
+    return 180 - math.degrees(math.atan(low / first) + math.atan(low / second))
 
 
 def differential_gain():
@@ -96,3 +106,16 @@ def test_startup_dead_state_gives_no_figure(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(RuntimeError):
         run_bench("ac", tmp_path, BASE, standin="no_such_standin.spice")
+
+
+@pytest.mark.parametrize("well_ka, well_kb", [(4000, 0), (0, 4000)])
+def test_well_reports_the_worst_bias_point(tmp_path, well_ka, well_kb):
+    figures = run_bench("well", tmp_path, with_values(well_ka=well_ka, well_kb=well_kb))
+    # 0.6 i_b of 250 ua into one input raises the loop gain from 100 to 160
+    assert figures["pm_deg"] == pytest.approx(two_pole_margin(160, 1e4, 2e6), abs=0.1)
+    assert figures["pm_deg"] < two_pole_margin(100, 1e4, 2e6) - 2
+
+
+def test_well_without_a_crossing_gives_no_figure(tmp_path):
+    figures = run_bench("well", tmp_path, with_values(well_gain=0.005))
+    assert "pm_deg" not in figures

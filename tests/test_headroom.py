@@ -82,3 +82,13 @@ def test_table_picks_the_worst_device_in_either_order(first, second, name):
 def test_unknown_corner_fails():
     with pytest.raises(ValueError):
         headroom.corner_lines("nokit_corner")
+
+
+def test_input_nodes_known_answer():
+    assert headroom.parse_inputs("v(ina) = 7.5e-01\nv(inb) = 6.0e-01\n") == {"ina": 0.75, "inb": 0.6}
+
+
+@pytest.mark.parametrize("text", ["", "v(ina) = 0.7\n", "v(ina) = 0.7\nv(inb) = low\n"])
+def test_input_nodes_missing_or_garbled_fail(text):
+    with pytest.raises(ValueError):
+        headroom.parse_inputs(text)

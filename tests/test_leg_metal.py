@@ -50,7 +50,7 @@ def write_gds(path, lengths, draw=strap, skip=()):
 def figures(capsys, *argv):
     status = leg_metal.main([str(arg) for arg in argv])
     lines = capsys.readouterr().out.split("\n")
-    return status, {name: float(value) for name, value in (line.split() for line in lines if line)}
+    return status, {name: float(value) for name, value in (line.split(" = ") for line in lines if line)}
 
 
 def equal_legs(length=100.0):
@@ -126,4 +126,4 @@ def test_command_line(tmp_path):
     gds = write_gds(tmp_path / "legs.gds", equal_legs())
     done = subprocess.run([sys.executable, leg_metal.__file__, str(gds)], capture_output=True, text=True)
     assert done.returncode == 0
-    assert done.stdout.split("\n")[-2] == "leg_mismatch_ohm 0.0000"
+    assert done.stdout.split("\n")[-2] == "leg_mismatch_ohm = 0.0000"

@@ -1,4 +1,3 @@
-import math
 import subprocess
 import sys
 
@@ -51,7 +50,7 @@ def write_gds(path, shapes, cells=("core",)):
 def figures(capsys, *argv):
     status = rules.main([str(arg) for arg in argv])
     lines = capsys.readouterr().out.split("\n")
-    return status, {name: float(value) for name, value in (line.split() for line in lines if line)}
+    return status, {name: float(value) for name, value in (line.split(" = ") for line in lines if line)}
 
 
 def test_clean_case_has_no_violation(tmp_path, capsys):
@@ -98,7 +97,7 @@ def test_worst_distance_in_either_order(tmp_path, capsys, order):
 def test_no_tie_at_all(tmp_path, capsys):
     status, found = figures(capsys, write_gds(tmp_path / "untied.gds", [("Activ", (0, 0, 2, 2))]))
     assert found["latchup_violations"] == 1
-    assert math.isinf(found["latchup_worst_um"])
+    assert "latchup_worst_um" not in found
 
 
 def test_unreadable_inputs_fail(tmp_path, capsys):
@@ -121,7 +120,7 @@ def test_command_line(tmp_path):
     done = subprocess.run([sys.executable, rules.__file__, str(gds), "--cell", "core"],
                           capture_output=True, text=True)
     assert done.returncode == 0
-    assert "wide_metal_violations 0" in done.stdout.split("\n")
+    assert "wide_metal_violations = 0" in done.stdout.split("\n")
     done = subprocess.run([sys.executable, rules.__file__, str(tmp_path / "absent.gds")],
                           capture_output=True, text=True)
     assert done.returncode != 0

@@ -109,7 +109,7 @@ def test_silence_marks_devices_outside_the_group():
 
 
 def test_groups_from_a_netlist(tmp_path):
-    members = trim_budget.write_netlists(tmp_path, CASES / "trim_budget_core.spice")
+    members = trim_budget.write_netlists(tmp_path, [CASES / "trim_budget_core.spice"])
     names = {key: {name for _, name in found} for key, found in members.items()}
     assert names["first_group"] == {"XM17_1", "XM17_2"}
     assert names["resistors"] == {"XR17_1"}
@@ -123,6 +123,43 @@ def test_groups_from_a_netlist(tmp_path):
     assert f".include {tmp_path / 'second_group' / 'trim_budget_leaf.spice'}" in core
     assert (tmp_path / "netlist" / "trim_budget_core.spice").read_text() == \
         (CASES / "trim_budget_core.spice").read_text()
+
+
+def bias_netlist(folder, name="bias.spice", instance="XM29"):
+    path = folder / name
+    path.write_text(f".subckt bias VDD VSS VNW\n{instance} VNW VNW VDD VNW sg13_hv_pmos w=3.6u l=0.5u\n"
+                    "XR29_1 VDD VNW VSS rppd w=1u l=76.7u\n.ends bias\n")
+    return path
+
+
+def test_groups_span_a_second_netlist(tmp_path):
+    bias = bias_netlist(tmp_path)
+    members = trim_budget.write_netlists(tmp_path / "run", [CASES / "trim_budget_core.spice", bias])
+    names = {key: {name for _, name in found} for key, found in members.items()}
+    assert {"XM29", "XR29_1"} <= names["everything"] and len(names["everything"]) == 10
+    assert not {"XM29", "XR29_1"} & (names["first_group"] | names["resistors"] | names["second_group"])
+    copy = (tmp_path / "run" / "first_group" / "bias.spice").read_text()
+    assert "XR29_1 VDD VNW VSS rppd w=1u l=76.7u mm_ok=0" in copy
+    assert (tmp_path / "run" / "everything" / "bias.spice").read_text() == bias.read_text()
+
+
+@pytest.mark.parametrize("name, instance, error", [
+    ("bias.spice", "XM17_1", "instance name"),
+    ("trim_budget_leaf.spice", "XM29", "file name"),
+])
+def test_netlists_that_clash_are_refused(tmp_path, name, instance, error):
+    bias = bias_netlist(tmp_path, name, instance)
+    with pytest.raises(ValueError, match=error):
+        trim_budget.write_netlists(tmp_path / "run", [CASES / "trim_budget_core.spice", bias])
+
+
+def test_deck_places_the_bias_and_the_core(tmp_path):
+    text = trim_budget.deck([tmp_path / "cmff_core.spice", tmp_path / "cmff_bias.spice"], 7, "everything")
+    lines = text.splitlines()
+    assert f".include {tmp_path / 'cmff_core.spice'}" in lines
+    assert f".include {tmp_path / 'cmff_bias.spice'}" in lines
+    assert "xcorebias VDD 0 DA DB HS HSB VBN VBNC VNW VBPCA VBPCB VBNC2 cmff_bias" in lines
+    assert "xcore VDD 0 DA DB OUTA OUTB HS HSB VNW VBPCA VBPCB VBNC2 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core" in lines
 
 
 # runs against a stand-in ngspice

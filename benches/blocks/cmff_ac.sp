@@ -1,4 +1,4 @@
-cmff core, differential and common-mode ac
+cmff core and bias, differential and common-mode ac
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -6,6 +6,7 @@ cmff core, differential and common-mode ac
 .param vdd=3.3 hs=1
 .param iu={hs > 0.5 ? 12.5u : 3.125u}
 .param ib={20*iu}
+.include ../../ip/cmff_bias.spice
 .include ../../ip/cmff_core.spice
 
 vdd VDD 0 {vdd}
@@ -42,7 +43,8 @@ cwb DB 0 50f
 * which stopped the op in the low-power range, so the search starts near the answer.
 .nodeset v(DA)=2.2 v(DB)=2.2
 
-xcore VDD 0 DA DB OUTA OUTB HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
+xcorebias VDD 0 DA DB HS HSB VBN VBNC VNW VBPCA VBPCB VBNC2 cmff_bias
+xcore VDD 0 DA DB OUTA OUTB HS HSB VNW VBPCA VBPCB VBNC2 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
 
 * loads
 vsa OUTA oa 0
@@ -57,7 +59,7 @@ set num_threads=1
 op
 let vddv = v(vdd)
 set vddvar = $&vddv
-print v(DA) v(DB) v(OUTA) v(OUTB) v(xcore.gn) v(xcore.xa) v(xcore.xcmff.vnw)
+print v(DA) v(DB) v(OUTA) v(OUTB) v(xcore.gn) v(xcore.xsecond.xa) v(VNW) v(VBPCA) v(VBPCB) v(VBNC2)
 
 * differential
 ac dec 20 1k 3g

@@ -1,4 +1,4 @@
-cmff core, headroom at the 1.45 ib and 0.55 ib peaks
+cmff core and bias, headroom at the 1.45 ib and 0.55 ib peaks
 .lib cornerMOShv.lib mos_ss
 .lib cornerRES.lib res_wcs
 .lib cornerCAP.lib cap_wcs
@@ -6,6 +6,7 @@ cmff core, headroom at the 1.45 ib and 0.55 ib peaks
 .param vdd=3.0 hs=1
 .param iu={hs > 0.5 ? 12.5u : 3.125u}
 .param ib={20*iu}
+.include ../../ip/cmff_bias.spice
 .include ../../ip/cmff_core.spice
 
 vdd VDD 0 {vdd}
@@ -37,7 +38,8 @@ vg1 VG1 0 1.6
 ida SA 0 {ib}
 idb SB 0 {ib}
 
-xcore VDD 0 DA DB OUTA OUTB HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
+xcorebias VDD 0 DA DB HS HSB VBN VBNC VNW VBPCA VBPCB VBNC2 cmff_bias
+xcore VDD 0 DA DB OUTA OUTB HS HSB VNW VBPCA VBPCB VBNC2 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
 
 * loads
 rla OUTA MID 1k
@@ -52,7 +54,7 @@ set side_a = ( 1.45 0.55 1.45 )
 set side_b = ( 1.45 0.55 0.55 )
 
 * margin is vds - vdss, a negative margin fails. switches and the
-* triode replicas m31, m37 and m45 are left out.
+* triode replicas m31, m37a, m37b and m45 are left out.
 foreach case 1 2 3
   let ia = $ib_typ*$side_a[$case]
   let ib = $ib_typ*$side_b[$case]
@@ -61,15 +63,15 @@ foreach case 1 2 3
   op
   echo
   echo "m17 at $side_a[$case] ib, m18 at $side_b[$case] ib"
-  let upper = v(VDD) - v(xcore.xcmff.d3) + @n.xcore.xcmff.xm19.nsg13_hv_pmos[vdss] + 0.1
-  let lower = v(xcore.xa) + @n.xcore.xcmff.xm21.nsg13_hv_nmos[vdss] + 0.1
+  let upper = v(VDD) - v(xcore.xfirst.d3) + @n.xcore.xfirst.xm19.nsg13_hv_pmos[vdss] + 0.1
+  let lower = v(xcore.xsecond.xa) + @n.xcore.xsecond.xm21.nsg13_hv_nmos[vdss] + 0.1
   echo "output compliance, vdd - $&upper to $&lower"
-  foreach dev xcmff.xm17_1 xcmff.xm52 xcmff.xm3_1 xcmff.xm19 xcmff.xm5_1 xcmff.xm54 xcmff.xm18_1 xcmff.xm53 xcmff.xm4_1 xcmff.xm20 xcmff.xm6_1 xcmff.xm55 xcmff.xm29 xcmff.xm30 xcmff.xm38 xcmff.xm42
-    let margin = abs(@n.xcore.{$dev}.nsg13_hv_pmos[vds]) - @n.xcore.{$dev}.nsg13_hv_pmos[vdss]
+  foreach dev xcore.xfirst.xm17_1 xcore.xfirst.xm52 xcore.xfirst.xm3_1 xcore.xfirst.xm19 xcore.xfirst.xm5_1 xcore.xfirst.xm54 xcore.xfirst.xm18_1 xcore.xfirst.xm53 xcore.xfirst.xm4_1 xcore.xfirst.xm20 xcore.xfirst.xm6_1 xcore.xfirst.xm55 xcorebias.xopen.xm29 xcorebias.xopen.xm30 xcorebias.xopen.xm57a xcorebias.xopen.xm38a xcorebias.xopen.xm57b xcorebias.xopen.xm38b xcorebias.xopen.xm42
+    let margin = abs(@n.{$dev}.nsg13_hv_pmos[vds]) - @n.{$dev}.nsg13_hv_pmos[vdss]
     echo "$dev $&margin"
   end
-  foreach dev xcmff.xm13_1 xcmff.xm11_1 xtrim.xm11b4_1 xcmff.xm12_1 xcmff.xm21 xcmff.xm22 xcmff.xm44 xcmff.xm33 xcmff.xm34 xcmff.xm35 xcmff.xm36 xcmff.xm40 xcmff.xm41
-    let margin = abs(@n.xcore.{$dev}.nsg13_hv_nmos[vds]) - @n.xcore.{$dev}.nsg13_hv_nmos[vdss]
+  foreach dev xcore.xsecond.xm13_1 xcore.xsecond.xm11_1 xcore.xsecond.xtrim.xm11b4_1 xcore.xsecond.xm12_1 xcore.xsecond.xm21 xcore.xsecond.xm22 xcorebias.xopen.xm59a xcorebias.xopen.xm60a xcorebias.xopen.xm59b xcorebias.xopen.xm60b xcorebias.xopen.xm44 xcorebias.xopen.xm33 xcorebias.xopen.xm34 xcorebias.xopen.xm35 xcorebias.xopen.xm36
+    let margin = abs(@n.{$dev}.nsg13_hv_nmos[vds]) - @n.{$dev}.nsg13_hv_nmos[vdss]
     echo "$dev $&margin"
   end
 end

@@ -1,4 +1,4 @@
-cmff core, untrimmed common-mode-to-differential gain of five mismatch samples
+cmff core and bias, untrimmed common-mode-to-differential gain of five mismatch samples
 .lib cornerMOShv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ_mismatch
 .lib cornerCAP.lib cap_typ
@@ -7,6 +7,7 @@ cmff core, untrimmed common-mode-to-differential gain of five mismatch samples
 .param vdd=3.3 hs=0
 .param iu={hs > 0.5 ? 12.5u : 3.125u}
 .param ib={20*iu}
+.include ../../ip/cmff_bias.spice
 .include ../../ip/cmff_core.spice
 
 vdd VDD 0 {vdd}
@@ -37,7 +38,8 @@ ida1 SA1 0 {ib}
 idb1 SB1 0 {ib}
 iina1 0 DA1 dc 0 ac 1
 iinb1 0 DB1 dc 0 ac 1
-xcore1 VDD 0 DA1 DB1 OUTA1 OUTB1 HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
+xcorebias1 VDD 0 DA1 DB1 HS HSB VBN VBNC VNW1 VBPCA1 VBPCB1 VBNC2_1 cmff_bias
+xcore1 VDD 0 DA1 DB1 OUTA1 OUTB1 HS HSB VNW1 VBPCA1 VBPCB1 VBNC2_1 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
 vsa1 OUTA1 oa1 0
 rla1 oa1 MID 1k
 vsb1 OUTB1 ob1 0
@@ -49,7 +51,8 @@ ida2 SA2 0 {ib}
 idb2 SB2 0 {ib}
 iina2 0 DA2 dc 0 ac 1
 iinb2 0 DB2 dc 0 ac 1
-xcore2 VDD 0 DA2 DB2 OUTA2 OUTB2 HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
+xcorebias2 VDD 0 DA2 DB2 HS HSB VBN VBNC VNW2 VBPCA2 VBPCB2 VBNC2_2 cmff_bias
+xcore2 VDD 0 DA2 DB2 OUTA2 OUTB2 HS HSB VNW2 VBPCA2 VBPCB2 VBNC2_2 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
 vsa2 OUTA2 oa2 0
 rla2 oa2 MID 1k
 vsb2 OUTB2 ob2 0
@@ -61,7 +64,8 @@ ida3 SA3 0 {ib}
 idb3 SB3 0 {ib}
 iina3 0 DA3 dc 0 ac 1
 iinb3 0 DB3 dc 0 ac 1
-xcore3 VDD 0 DA3 DB3 OUTA3 OUTB3 HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
+xcorebias3 VDD 0 DA3 DB3 HS HSB VBN VBNC VNW3 VBPCA3 VBPCB3 VBNC2_3 cmff_bias
+xcore3 VDD 0 DA3 DB3 OUTA3 OUTB3 HS HSB VNW3 VBPCA3 VBPCB3 VBNC2_3 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
 vsa3 OUTA3 oa3 0
 rla3 oa3 MID 1k
 vsb3 OUTB3 ob3 0
@@ -73,7 +77,8 @@ ida4 SA4 0 {ib}
 idb4 SB4 0 {ib}
 iina4 0 DA4 dc 0 ac 1
 iinb4 0 DB4 dc 0 ac 1
-xcore4 VDD 0 DA4 DB4 OUTA4 OUTB4 HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
+xcorebias4 VDD 0 DA4 DB4 HS HSB VBN VBNC VNW4 VBPCA4 VBPCB4 VBNC2_4 cmff_bias
+xcore4 VDD 0 DA4 DB4 OUTA4 OUTB4 HS HSB VNW4 VBPCA4 VBPCB4 VBNC2_4 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
 vsa4 OUTA4 oa4 0
 rla4 oa4 MID 1k
 vsb4 OUTB4 ob4 0
@@ -85,7 +90,8 @@ ida5 SA5 0 {ib}
 idb5 SB5 0 {ib}
 iina5 0 DA5 dc 0 ac 1
 iinb5 0 DB5 dc 0 ac 1
-xcore5 VDD 0 DA5 DB5 OUTA5 OUTB5 HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
+xcorebias5 VDD 0 DA5 DB5 HS HSB VBN VBNC VNW5 VBPCA5 VBPCB5 VBNC2_5 cmff_bias
+xcore5 VDD 0 DA5 DB5 OUTA5 OUTB5 HS HSB VNW5 VBPCA5 VBPCB5 VBNC2_5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
 vsa5 OUTA5 oa5 0
 rla5 oa5 MID 1k
 vsb5 OUTB5 ob5 0

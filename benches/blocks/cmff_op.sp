@@ -1,4 +1,4 @@
-cmff core, operating point
+cmff core and bias, operating point
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -6,6 +6,7 @@ cmff core, operating point
 .param vdd=3.3 hs=1
 .param iu={hs > 0.5 ? 12.5u : 3.125u}
 .param ib={20*iu}
+.include ../../ip/cmff_bias.spice
 .include ../../ip/cmff_core.spice
 
 vdd VDD 0 {vdd}
@@ -35,7 +36,8 @@ vg1 VG1 0 1.6
 ida SA 0 {ib}
 idb SB 0 {ib}
 
-xcore VDD 0 DA DB OUTA OUTB HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
+xcorebias VDD 0 DA DB HS HSB VBN VBNC VNW VBPCA VBPCB VBNC2 cmff_bias
+xcore VDD 0 DA DB OUTA OUTB HS HSB VNW VBPCA VBPCB VBNC2 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
 
 * loads
 vsa OUTA oa 0
@@ -46,30 +48,30 @@ rlb ob MID 1k
 .control
 set num_threads=1
 op
-print v(DA) v(xcore.xcmff.n17) v(xcore.xcmff.d3) v(xcore.xcmff.n5) v(xcore.xcmff.s17) v(xcore.xcmff.vnw)
-print v(xcore.gn) v(xcore.xcmff.d13) v(xcore.xa) v(xcore.xcmff.vbpc) v(xcore.xcmff.vbnc2)
+print v(DA) v(xcore.xfirst.n17) v(xcore.xfirst.d3) v(xcore.xfirst.n5) v(xcore.xfirst.s17) v(VNW)
+print v(xcore.gn) v(xcore.xsecond.d13) v(xcore.xsecond.xa) v(VBPCA) v(VBPCB) v(VBNC2)
 print i(vsa) i(vsb) i(vdd)
 
 * copy ratios against the diodes
-let i17 = abs(@n.xcore.xcmff.xm17_1.nsg13_hv_pmos[ids])
-let alpha3 = abs(@n.xcore.xcmff.xm3_1.nsg13_hv_pmos[ids])/i17
-let alpha5 = 2*abs(@n.xcore.xcmff.xm5_1.nsg13_hv_pmos[ids])/i17
-let beta11 = @n.xcore.xcmff.xm11_1.nsg13_hv_nmos[ids]/@n.xcore.xcmff.xm13_1.nsg13_hv_nmos[ids]
+let i17 = abs(@n.xcore.xfirst.xm17_1.nsg13_hv_pmos[ids])
+let alpha3 = abs(@n.xcore.xfirst.xm3_1.nsg13_hv_pmos[ids])/i17
+let alpha5 = abs(@n.xcore.xfirst.xm5_1.nsg13_hv_pmos[ids])/(2*i17)
+let beta11 = @n.xcore.xsecond.xm11_1.nsg13_hv_nmos[ids]/@n.xcore.xsecond.xm13_1.nsg13_hv_nmos[ids]
 print alpha3 alpha5 beta11
 
 * one instance of each device: id, vds, vdss and vds - vdss
 echo "device id vds vdss margin"
-foreach dev xcmff.xm17_1 xcmff.xm52 xcmff.xm3_1 xcmff.xm19 xcmff.xm5_1 xcmff.xm54 xcmff.xm23_1 xcmff.xm25_1 xcmff.xm27_1 xcmff.xm29 xcmff.xm30 xcmff.xm31 xcmff.xm32 xcmff.xm37 xcmff.xm38 xcmff.xm39 xcmff.xm42 xcmff.xm43
-  let id = abs(@n.xcore.{$dev}.nsg13_hv_pmos[ids])
-  let vds = abs(@n.xcore.{$dev}.nsg13_hv_pmos[vds])
-  let vdss = @n.xcore.{$dev}.nsg13_hv_pmos[vdss]
+foreach dev xcore.xfirst.xm17_1 xcore.xfirst.xm52 xcore.xfirst.xm3_1 xcore.xfirst.xm19 xcore.xfirst.xm5_1 xcore.xfirst.xm54 xcore.xfirst.xm23_1 xcore.xfirst.xm25_1 xcore.xfirst.xm27_1 xcorebias.xopen.xm29 xcorebias.xopen.xm30 xcorebias.xopen.xm31 xcorebias.xopen.xm32 xcorebias.xopen.xm57a xcorebias.xopen.xm58a xcorebias.xopen.xm37a xcorebias.xopen.xm38a xcorebias.xopen.xm39a xcorebias.xopen.xm57b xcorebias.xopen.xm58b xcorebias.xopen.xm37b xcorebias.xopen.xm38b xcorebias.xopen.xm39b xcorebias.xopen.xm42 xcorebias.xopen.xm43
+  let id = abs(@n.{$dev}.nsg13_hv_pmos[ids])
+  let vds = abs(@n.{$dev}.nsg13_hv_pmos[vds])
+  let vdss = @n.{$dev}.nsg13_hv_pmos[vdss]
   let margin = vds - vdss
   echo "$dev $&id $&vds $&vdss $&margin"
 end
-foreach dev xcmff.xm13_1 xcmff.xm56 xcmff.xm11_1 xtrim.xm11b4_1 xtrim.xm47 xcmff.xm12_1 xcmff.xm21 xcmff.xm44 xcmff.xm45 xcmff.xm46 xcmff.xm33 xcmff.xm34 xcmff.xm35 xcmff.xm36 xcmff.xm40 xcmff.xm41
-  let id = abs(@n.xcore.{$dev}.nsg13_hv_nmos[ids])
-  let vds = abs(@n.xcore.{$dev}.nsg13_hv_nmos[vds])
-  let vdss = @n.xcore.{$dev}.nsg13_hv_nmos[vdss]
+foreach dev xcore.xsecond.xm13_1 xcore.xsecond.xm56 xcore.xsecond.xm11_1 xcore.xsecond.xtrim.xm11b4_1 xcore.xsecond.xtrim.xm47 xcore.xsecond.xm12_1 xcore.xsecond.xm21 xcorebias.xopen.xm59a xcorebias.xopen.xm60a xcorebias.xopen.xm59b xcorebias.xopen.xm60b xcorebias.xopen.xm44 xcorebias.xopen.xm45 xcorebias.xopen.xm46 xcorebias.xopen.xm33 xcorebias.xopen.xm34 xcorebias.xopen.xm35 xcorebias.xopen.xm36
+  let id = abs(@n.{$dev}.nsg13_hv_nmos[ids])
+  let vds = abs(@n.{$dev}.nsg13_hv_nmos[vds])
+  let vdss = @n.{$dev}.nsg13_hv_nmos[vdss]
   let margin = vds - vdss
   echo "$dev $&id $&vds $&vdss $&margin"
 end

@@ -1,4 +1,4 @@
-cmff core, n-well buffer step response
+cmff core and bias, n-well buffer step response
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -6,6 +6,7 @@ cmff core, n-well buffer step response
 .param vdd=3.3 hs=0
 .param iu={hs > 0.5 ? 12.5u : 3.125u}
 .param ib={20*iu}
+.include ../../ip/cmff_bias.spice
 .include ../../ip/cmff_core.spice
 
 vdd VDD 0 {vdd}
@@ -37,22 +38,22 @@ vg1 VG1 0 1.6
 ida SA 0 {ib}
 idb SB 0 {ib}
 
-xcore VDD 0 DA DB OUTA OUTB HS HSB VBN VBNC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
+xcorebias VDD 0 DA DB HS HSB VBN VBNC VNW VBPCA VBPCB VBNC2 cmff_bias
+xcore VDD 0 DA DB OUTA OUTB HS HSB VNW VBPCA VBPCB VBNC2 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_core
 
 * loads
 rla OUTA MID 1k
 rlb OUTB MID 1k
 
-* the probe reaches the internal well node by its flattened name, because the
-* buffer has no port. 1 ua is pulled from the well for 2 us, and a rebound above
-* the settled level after the first dip would show ringing.
-iprobe xcore.xcmff.vnw 0 dc 0 pulse(0 1u 1u 1n 1n 2u 10u)
+* 1 ua is pulled from the well for 2 us, and a rebound above the settled level
+* after the first dip would show ringing.
+iprobe VNW 0 dc 0 pulse(0 1u 1u 1n 1n 2u 10u)
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 tran 2n 5u
-let well = v(xcore.xcmff.vnw)
+let well = v(VNW)
 meas tran start find well at=0.99u
 meas tran settled find well at=2.99u
 meas tran extreme min well from=1u to=3u

@@ -31,7 +31,7 @@ routb OUTB out_ref {zout_b}
 bsupply VDD VSS i = {idd_lp} + ({idd_hs} - {idd_lp})*v(HS)/{vdd}
 .ends loumir
 
-.subckt loumir_open VDD VSS INA INB FBA FBB OUTA OUTB IREF HS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt loumir_open VDD VSS INA INB FBA FBB OUTA OUTB IREF HS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WELLD WELLG
 rtie IREF VSS 100k
 rhs HS VSS 1meg
 routa OUTA VSS 1meg
@@ -44,7 +44,8 @@ gla VSS la2 la1 VSS 1m
 rla2 la2 VSS 1k
 cla2 la2 VSS {1/(6.283185307*1k*loop_pole_a)}
 ela ina_src VSS la2 VSS -1
-rina INA ina_src {zin_a}
+vsensea INA ina_in 0
+rina ina_in ina_src {zin_a}
 
 gfb VSS lb1 FBB VSS 1m
 rlb1 lb1 VSS 100k
@@ -53,5 +54,15 @@ glb VSS lb2 lb1 VSS 1m
 rlb2 lb2 VSS 1k
 clb2 lb2 VSS {1/(6.283185307*1k*loop_pole_b)}
 elb inb_src VSS lb2 VSS -1
-rinb INB inb_src {zin_b}
+vsenseb INB inb_in 0
+rinb inb_in inb_src {zin_b}
+
+* well loop: 100 well_gain (1 + well_ka i(INA) + well_kb i(INB)) over two poles
+bwell VSS w1 i = 1m*{well_gain}*(1 + {well_ka}*i(vsensea) + {well_kb}*i(vsenseb))*v(WELLG)
+rw1 w1 VSS 100k
+cw1 w1 VSS {1/(6.283185307*100k*well_p1)}
+gw2 VSS w2 w1 VSS 1m
+rw2 w2 VSS 1k
+cw2 w2 VSS {1/(6.283185307*1k*well_p2)}
+ew3 WELLD VSS w2 VSS -1
 .ends loumir_open

@@ -23,7 +23,11 @@ Loumir is a fully differential current buffer for the current-mode input of a se
             INA                    INB
 ```
 
-The bias generator makes VBN, VBNC, VBP and HSB. The PMOS cascode bias VBPC, the NMOS cascode bias VBNC2 and the n-well potential of the first group are made inside the CMFF core from replica legs with resistor sections like its own, so they follow its resistor drops in both ranges.
+The bias generator makes VBN, VBNC, VBP and HSB. The core's bias cell makes the rest from replica legs with resistor sections like the core's own, so they follow its resistor drops in both ranges: a PMOS cascode bias for each side (VBPCA, VBPCB), fed by a copy of that side's current so that the cascode gates follow that side's source node, the NMOS cascode bias VBNC2, and the n-well potential of the first group, held at the sources' potential by a small feedback loop.
+
+The CMFF mirrors and the trim array are drawn as one common-centroid core by `layout/cmff_core.py` (klayout.db and the kit's PCells). The first group's units of both sides are interdigitated in one n-well with dummies at the row ends, beside one interleaved array of all the source-resistor sections. Below it, the second group and the trim units form one array with a ring of dummies, and the two units of the 16 LSB segment sit on either side of the centre. The core is 258 um by 525 um, 135,480 um2 by the figure cmff_core.area_um2 of the sign-off run of its configuration. The input stages, the bias generator and the core's bias cell stay schematic.
+
+![Layout of the core](doc/cmff_core_layout.png)
 
 ## Results
 
@@ -52,18 +56,28 @@ The search found codes 15 to 17 over the 30 samples at tt. The settling time is 
 ## Set-up
 
 ```
-apt-get install -y make python3-venv && python3 -m pip install -r requirements.txt
+make sim
 make test
 ```
 
-`make test` runs the measurement tests (pytest) and then `signoff run` on each configuration in `signoff/`. The project needs the `signoff` command, the sign-off tool installed on the design machines, which runs the benches at every corner and mismatch sample and holds each figure to the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While unmet rows or unbuilt parts stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`. CI runs `bash .ci/run`, which installs what the project uses and calls `make test`. While designing, `make sim` runs the main benches at tt (or `CORNER=...`), `make headroom` writes the VDS - Vdsat table of every transistor at both slow corners to doc/headroom.txt, and `make budget` runs the block measurement of the trim residual budget.
+Both targets first check for ngspice, the `signoff` command and the kit under `PDK_ROOT`, and say which is missing. They create `build/venv` with the packages of `requirements.txt` when it is absent, which needs `python3` with its venv module (`apt-get install make python3-venv` on a fresh machine). `make sim` runs the main benches at tt (or `CORNER=...`) in both ranges, on the extracted core, and prints the rows as a table. `make test` runs the measurement tests (pytest), draws the core (`make layout`) and then runs `signoff run` on each configuration in `signoff/`. The project needs the `signoff` command, the sign-off tool installed on the design machines, which runs DRC, LVS and extraction on the drawn core and the benches at every corner and mismatch sample, and holds each figure to the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While unmet rows or unbuilt parts stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`. CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
+
+Other targets run outside CI and record their results in doc/:
+
+| Target | Result |
+|---|---|
+| `make headroom` | VDS - Vdsat of every transistor at every corner and both passive crossings, at rest and at the in-phase peaks, in doc/headroom.txt |
+| `make crossings` | the main benches at corners outside the locked set, in doc/crossings.rst |
+| `make mc` | the 200-sample trim run, in doc/mc_samples.csv and doc/cmrr_histogram.png |
+| `make budget` | the block measurement of the trim residual budget |
+| `make picture` | the layout picture doc/cmff_core_layout.png |
 
 ## Pins
 
 | Pin | Type | Description |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| INA, INB | current input | held at one VGS of M7, 0.6 to 0.9 V over corners and ranges |
+| INA, INB | current input | held at one VGS of M7, 0.577 to 0.903 V over every corner, both ranges and the full-scale peaks (make headroom, schematic) |
 | OUTA, OUTB | current output | compliance from 1.25 V to VDD - 1.3 V |
 | IREF | bias input | 10 uA sunk into the pin |
 | HS | logic input | 1 selects the high-speed range, 0 the low-power range |
@@ -80,9 +94,11 @@ The trim search steps the common-mode input current by +20 % and then -20 % of I
 | Folder | Contents |
 |---|---|
 | ip/ | one hand-written SPICE file a block, and the top level `loumir.spice` |
-| benches/ | the product benches (ngspice decks), their fixture and the trim search |
+| layout/ | the script that draws the core, one file for each group and the shared helpers |
+| benches/ | the product benches (ngspice decks), their fixture, the trim search and the core's own benches |
 | benches/blocks/ | block benches used while sizing, one corner each |
-| signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
-| scripts/ | the headroom table, the trim residual budget and the bench time report |
+| signoff/ | the sign-off configurations of the buffer and of the drawn core, the specification's locked limits and the pending list |
+| crossings/ | configurations for the corners outside the locked set |
+| scripts/ | the headroom table, the layout rule and leg-metal measurements, the trim residual budget, the crossing and Monte Carlo runs and the bench time report |
 | tests/ | measurement tests on behavioural stand-ins, and the planted faults |
-| doc/ | design notes, design review, trim residual budget, headroom table |
+| doc/ | design notes, design review, trim residual budget, headroom table, crossings and the layout picture |
