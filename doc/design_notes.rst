@@ -120,6 +120,24 @@ Diode cascodes held by one static VBPC at the in-phase peaks
    bandwidth at ss_125_3v0, hs = 1, moved from 118.8 to 118.1 MHz with the
    copy's gate on DA (ac, schematic).
 
+   Attempt 3 raises the diode's VSG, which the two margins share, through
+   the body effect. The well buffer M30 is half the width of the replica
+   M29, so VNW settles above the sources by the extra VSG of M30. At a
+   quarter of the width VNW came so close to VDD at hs = 1 that the shunt
+   M31 could no longer carry the buffer's current, and M35 fell 350 mV into
+   triode at ss_125_3v0 and ff_125_3v6. A sixth bias section in the
+   low-power range moved 25 mV from M52 to M17 at 0.4 I_B but took M52 to
+   18 mV at 1.6 I_B. With half the width and five sections, make headroom
+   (schematic, every corner and both crossings) gives M17 and M18 57 mV
+   (ff_125_3v6, hs = 0, 0.4 I_B), M52 and M53 83 mV (ff_125_3v6 with
+   worst-case passives, hs = 0, 0.4 I_B), M3 and M4 62 mV and M5 and M6
+   64 mV (ss_125_3v0, hs = 0, 0.4 I_B), M19 and M20 66 mV (ss_125_3v0,
+   hs = 1, 1.6 I_B), and a cross sum of at least 185 mV. The well loop keeps
+   70.9 deg (well, ff_m40_3v6, hs = 0). At 0.4 I_B and the hot fast corner
+   the diode's VSG still leaves about 160 mV for the M17 and M52 margins
+   together, against the 200 mV that 100 mV on each needs, so the margin
+   stays on the pending list with these figures.
+
 Source-resistor term of the trim residual over budget
    The block run of the residual budget (make budget, 20 seeds, tt,
    schematic) gave 0.060 % against 0.05 % for the first-group source

@@ -25,9 +25,9 @@ figures from this project's runs name their bench.
      - serious
      - Degenerated first group, second group of 1200 um2 or more per device,
        a rounding search and a budget at 3.5 sigma.
-     - Row cmrr (trim bench, 30 samples, every corner, both ranges). The
-       200-sample run outside CI has not been run yet and is on the pending
-       list.
+     - Row cmrr (trim bench, 30 samples, every corner, both ranges), and the
+       200-sample run outside CI (make mc, extracted core): 53.8 dB worst at
+       tt, low power, and 48.6 dB at ff_125_3v6, high speed.
    * - DR2
      - One code for each range breaks the single trim. With plain mirrors a
        low-power code used at high speed and 125 C leaves about 1.4 %
@@ -226,8 +226,9 @@ figures from this project's runs name their bench.
        ff_125_3v6 on the schematic.
      - observation
      - None needed for the 40 dB row. The residual is recorded per range.
-     - Row cmrr (trim bench, 30 samples). The 200-sample run (make mc) and
-       its per-range residual are in the trim budget note.
+     - Row cmrr (trim bench, 30 samples). The 200-sample run (make mc, extracted
+       core) gives an RMS residual of 0.106 % at tt, low power, and 0.140 % at
+       ff_125_3v6, high speed, in the trim budget note.
    * - DR21
      - One static VBPC served both sides, so the margin of M17 at the high
        current and that of M53 at the low current had to hold together,

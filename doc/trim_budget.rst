@@ -136,3 +136,37 @@ mostly leaves the untrimmed error in place. The mean of everything at once
 moves by 0.015 % of alpha over both ranges and temperatures, against 0.095 %
 with the one shared cascode bias of the first circuit. The worst sample of
 everything at once is -0.209 % (seed 7, hs = 1, 125 C) against 0.69 %.
+
+Two hundred samples
+-------------------
+
+make mc runs the trim bench (signoff sim, trim) on 200 mismatch samples at two
+points: tt in the low-power range, where the code is found, and ff_125_3v6 in
+the high-speed range, the worst corner of the sign-off runs. The core is its
+extracted netlist and the other blocks are schematics. Every sample's code and
+its trimmed and untrimmed CMRR are in doc/mc_samples.csv, and the histogram of
+the trimmed CMRR is doc/cmrr_histogram.png.
+
+=================================== ================== ==================
+Figure                              tt, low power      ff_125_3v6, high
+                                                       speed
+=================================== ================== ==================
+Codes found                         15 to 17           15 to 17
+Worst trimmed CMRR                  53.8 dB (sample    48.6 dB (sample
+                                    24)                35)
+Samples under 50 dB                 0                  6
+Worst untrimmed CMRR                46.9 dB            46.1 dB
+RMS residual with the held code     0.106 %            0.140 %
+RMS residual before trim            0.150 %            0.155 %
+=================================== ================== ==================
+
+The residual is 10^(-CMRR/20) in % of the differential gain. In the range
+where the code is found, the trim takes the RMS residual from 0.150 to
+0.106 %, about the RMS of the search's own rounding over one LSB
+(0.39 % divided by the square root of 12, 0.113 %). In the high-speed range at the hot fast corner the same code leaves
+0.140 %, because the part of the mismatch whose weight changes with range is
+not seen by the search. Every sample holds the 40 dB row with 8.6 dB to
+spare, and 6 of the 200 miss the 50 dB stretch figure at ff_125_3v6,
+hs = 1, which that row does not require there.
+
+.. image:: cmrr_histogram.png

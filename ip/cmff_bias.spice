@@ -16,8 +16,9 @@ XM33 G29 VBNC N33 VSS sg13_hv_nmos w=10u l=1u
 XM34 N33 VBN VSS VSS sg13_hv_nmos w=10u l=2u
 
 * well buffer
-* matched to m29, so vnw settles on the source potential
-XM30 F30 G29 VNW VNW sg13_hv_pmos w=3.6u l=0.5u
+* half of m29, so vnw settles above the sources by its extra vsg. the body effect raises
+* the diode's vsg, which the m17 and m52 margins share, by more than it costs elsewhere.
+XM30 F30 G29 VNW VNW sg13_hv_pmos w=1.8u l=0.5u
 * unit nc
 XM35 F30 VBNC N35 VSS sg13_hv_nmos w=10u l=1u
 * unit n

@@ -23,7 +23,7 @@ Loumir is a fully differential current buffer for the current-mode input of a se
             INA                    INB
 ```
 
-The bias generator makes VBN, VBNC, VBP and HSB. The core's bias cell makes the rest from replica legs with resistor sections like the core's own, so they follow its resistor drops in both ranges: a PMOS cascode bias for each side (VBPCA, VBPCB), fed by a copy of that side's current so that the cascode gates follow that side's source node, the NMOS cascode bias VBNC2, and the n-well potential of the first group, held at the sources' potential by a small feedback loop.
+The bias generator makes VBN, VBNC, VBP and HSB. The core's bias cell makes the rest from replica legs with resistor sections like the core's own, so they follow its resistor drops in both ranges: a PMOS cascode bias for each side (VBPCA, VBPCB), fed by a copy of that side's current so that the cascode gates follow that side's source node, the NMOS cascode bias VBNC2, and the n-well potential of the first group, held a little above the sources' potential by a small feedback loop so that the body effect adds to the diode's VSG.
 
 The CMFF mirrors and the trim array are drawn as one common-centroid core by `layout/cmff_core.py` (klayout.db and the kit's PCells). The first group's units of both sides are interdigitated in one n-well with dummies at the row ends, beside one interleaved array of all the source-resistor sections. Below it, the second group and the trim units form one array with a ring of dummies, and the two units of the 16 LSB segment sit on either side of the centre. The core is 258 um by 525 um, 135,480 um2 by the figure cmff_core.area_um2 of the sign-off run of its configuration. The input stages, the bias generator and the core's bias cell stay schematic.
 
