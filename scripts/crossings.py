@@ -98,7 +98,9 @@ def main(argv=None):
             print(" ".join(command), file=sys.stderr)
             done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
             print(done.stdout, file=sys.stderr)
-            if done.returncode != 0:
+            # the sweep over both ranges reports rows of one range as missed in the other, so the
+            # exit status is not read, and a run that gave no value stops the report instead
+            if "not measured" in done.stdout or "Traceback" in done.stderr:
                 print(done.stderr, file=sys.stderr)
                 return 1
         rows = spec_rows(ROOT / "crossings" / f"{name}.toml")

@@ -14,13 +14,14 @@ are typical at 27 C and are applied to the drawn widths, without the kit's line 
 """
 
 import argparse
+import os
 import sys
 from collections import defaultdict
 
 import klayout.db as db
 import klayout.pex as pex
 
-from rules import LAYERS, LayoutError, load_top, region
+from rules import LAYERS, LayoutError, load_top, netlist_nets, region
 
 LEGS = ["S17", "S3", "S5", "S18", "S4", "S6"]
 MATCHED = [("S17", "S3"), ("S18", "S4"), ("S17", "S18"), ("S3", "S4"), ("S5", "S6")]
@@ -192,13 +193,26 @@ def measure(path, cell_name=None):
     return values
 
 
+def check_legs(nets):
+    """Every leg's node must be a net of the extracted netlist, flat names ending in the label."""
+    for leg in LEGS:
+        name = leg.lower()
+        if not any(net == name or net.endswith("_" + name) for net in nets):
+            raise LayoutError(f"the extracted netlist has no net {leg}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the only top cell)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="extracted netlist of the same cell, checked to hold every leg (default: $SIGNOFF_NETLIST)")
     args = parser.parse_args(argv)
     try:
         values = measure(args.gds, args.cell)
+        if args.netlist:
+            layout, top = load_top(args.gds, args.cell)
+            check_legs(netlist_nets(args.netlist, top.name))
     except LayoutError as error:
         print(f"leg_metal: {error}", file=sys.stderr)
         return 2

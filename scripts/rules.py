@@ -9,6 +9,7 @@ connected region of markers, so a gap between two wide lines counts once even th
 
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -145,6 +146,26 @@ def wide_metal(layout, top):
     return len(places), places
 
 
+def netlist_nets(path, cell_name):
+    """Net names of the extracted subcircuit that the sign-off hands over, which must be the GDS's top cell."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LayoutError(f"no netlist at {path}: {error}") from None
+    nets = set()
+    found = False
+    for line in text.splitlines():
+        fields = line.lower().split()
+        if fields[:2] == [".subckt", cell_name.lower()]:
+            found = True
+            nets.update(fields[2:])
+        if fields and fields[0][0] in "cmrx" and found:
+            nets.update(field for field in fields[1:] if "=" not in field)
+    if not found:
+        raise LayoutError(f"{path} holds no subcircuit {cell_name}, so the GDS is not the circuit handed over")
+    return nets
+
+
 def measure(path, cell_name=None):
     layout, top = load_top(path, cell_name)
     if all(region(layout, top, name).is_empty() for name in CHECKED):
@@ -156,9 +177,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the only top cell)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="extracted netlist of the same cell, checked to name it (default: $SIGNOFF_NETLIST)")
     args = parser.parse_args(argv)
     try:
         layout, latchup_found, wide_found = measure(args.gds, args.cell)
+        if args.netlist:
+            netlist_nets(args.netlist, args.cell or layout.top_cell().name)
     except LayoutError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 2

@@ -127,3 +127,12 @@ def test_command_line(tmp_path):
     done = subprocess.run([sys.executable, leg_metal.__file__, str(gds)], capture_output=True, text=True)
     assert done.returncode == 0
     assert done.stdout.split("\n")[-2] == "leg_mismatch_ohm = 0.0000"
+
+
+def test_every_leg_must_be_a_net_of_the_netlist():
+    nets = {"xfirst_s17", "xfirst_s3", "xfirst_s5", "xfirst_s18", "xfirst_s4", "xfirst_s6", "vdd"}
+    leg_metal.check_legs(nets)
+    with pytest.raises(leg_metal.LayoutError):
+        leg_metal.check_legs(nets - {"xfirst_s4"})
+    with pytest.raises(leg_metal.LayoutError):
+        leg_metal.check_legs((nets - {"xfirst_s3"}) | {"xfirst_s33"})

@@ -125,3 +125,22 @@ def test_command_line(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+def test_netlist_must_hold_the_top_cell(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt core VDD VSS xfirst_s17\nM1 a b c d nmos w=1u\nC1 a VSS 1f\n.ends\n")
+    assert {"a", "xfirst_s17"} <= rules.netlist_nets(netlist, "core")
+    with pytest.raises(rules.LayoutError):
+        rules.netlist_nets(netlist, "spare")
+    with pytest.raises(rules.LayoutError):
+        rules.netlist_nets(tmp_path / "absent.spice", "core")
+
+
+def test_command_line_checks_the_netlist(tmp_path, capsys):
+    gds = write_gds(tmp_path / "clean.gds", CLEAN)
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other A B\n.ends\n")
+    status, found = figures(capsys, gds, "--cell", "core", "--netlist", netlist)
+    assert status != 0
+    assert found == {}
