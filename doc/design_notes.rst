@@ -239,3 +239,11 @@ Headroom operating point lost at ss_m40_3v0 with best-case passives
    then gmin and source stepping failed). The deck now sets a 1e12 Ohm
    shunt on every node, as the trim and weights benches do, and every
    corner, crossing and case converges.
+
+Leg metal figures refused by the sign-off
+   The first sign-off run refused the leg-metal figures, because the bench
+   names the core as its cell while the script read only the GDS, so the
+   figures could belong to another drawing. Both layout scripts now read the
+   extracted netlist that the sign-off hands over and fail unless it holds
+   the GDS's top cell, and the leg-metal script also unless every leg's node
+   is one of its nets.
