@@ -247,3 +247,11 @@ Leg metal figures refused by the sign-off
    extracted netlist that the sign-off hands over and fail unless it holds
    the GDS's top cell, and the leg-metal script also unless every leg's node
    is one of its nets.
+
+Layout build lost a PCell module when two faults were built at once
+   In a sign-off run the two planted layout faults were built side by side,
+   and one build stopped in the kit's PCell loader with a missing file. The
+   loader writes each PCell module to the temporary folder under a fixed
+   name and deletes it after the import, so the two builds raced on one
+   file. Each build now loads the library through its own temporary folder,
+   and three builds at once gave the same GDS as one.

@@ -1,6 +1,8 @@
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -45,10 +47,20 @@ def snap(value, grid=0.005):
 
 def load_library():
     # plain python has no autorun macro, so the kit's PCell library is registered here
-    if db.Library.library_by_name(LIBRARY) is None:
-        root = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-        sys.path += [root, os.path.join(root, "pycell4klayout-api", "source", "python")]
+    if db.Library.library_by_name(LIBRARY) is not None:
+        return
+    root = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+    sys.path += [root, os.path.join(root, "pycell4klayout-api", "source", "python")]
+
+    # the kit's loader writes every PCell module to the temporary folder under a fixed name and
+    # deletes it after the import, so two builds at once race on one file. each build gets its own.
+    shared = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="pycells_")
+    try:
         import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared
 
 
 def device(layout, name, **params):
