@@ -25,33 +25,48 @@ Loumir is a fully differential current buffer for the current-mode input of a se
 
 The bias generator makes VBN, VBNC, VBP and HSB. The core's bias cell makes the rest from replica legs with resistor sections like the core's own, so they follow its resistor drops in both ranges: a PMOS cascode bias for each side (VBPCA, VBPCB), fed by a copy of that side's current so that the cascode gates follow that side's source node, the NMOS cascode bias VBNC2, and the n-well potential of the first group, held a little above the sources' potential by a small feedback loop so that the body effect adds to the diode's VSG.
 
-The CMFF mirrors and the trim array are drawn as one common-centroid core by `layout/cmff_core.py` (klayout.db and the kit's PCells). The first group's units of both sides are interdigitated in one n-well with dummies at the row ends, beside one interleaved array of all the source-resistor sections. Below it, the second group and the trim units form one array with a ring of dummies, and the two units of the 16 LSB segment sit on either side of the centre. The core is 258 um by 525 um, 135,480 um2 by the figure cmff_core.area_um2 of the sign-off run of its configuration. The input stages, the bias generator and the core's bias cell stay schematic.
+The CMFF mirrors and the trim array are drawn as one common-centroid core by `layout/cmff_core.py` (klayout.db and the kit's PCells). The first group's units of both sides are interdigitated in one n-well with dummies at the row ends, under one interleaved array of all the source-resistor sections. Below it, the second group and the trim units form one array with a ring of dummies, and the two units of the 16 LSB segment sit on either side of the centre. The core is 258 um by 525 um, 135,480 um2 by the figure cmff_core.area_um2 of the sign-off run of its configuration. The input stages, the bias generator and the core's bias cell stay schematic.
 
 ![Layout of the core](doc/cmff_core_layout.png)
 
 ## Results
 
-Every figure is from the schematic view, with the kit's junction areas and estimated wire loads on the nets between blocks. The two typical columns (tt, 3.3 V, 27 C) were made by `make sim`, and their CMRR rows by `signoff sim signoff/loumir.toml trim --corner tt --samples 30 --at hs=0,1` (the worst of 30 mismatch samples). The last column is the worst over the five corners, both ranges and 30 mismatch samples a corner, from the sign-off run of `make test` (`.ci/run` on a clean clone), which writes this table to `build/signoff/loumir/spec/table.md`.
+Every figure simulates the drawn core from its extracted netlist (capacitance only), with the input stages, the bias generator and the core's bias cell as schematics with the kit's junction areas and estimated wire loads on the nets between them. The sign-off prints such runs as "on the schematic", because some of their cells are schematics. The two typical columns (tt, 3.3 V, 27 C) and the last column come from one sign-off run of `make test` (`.ci/run` on a clean clone), which writes its table to `build/signoff/loumir/spec/table.md`. The CMRR rows of the typical columns are the worst of 30 mismatch samples at tt, and the last column is the worst over the five corners, both ranges and 30 mismatch samples a corner.
 
 | Row | Bench | Limit | tt, low power | tt, high speed | Worst at any corner |
 |---|---|---|---|---|---|
-| function_typical | tran | at most 3 % | 1.35 % | 0.51 % | tt only |
-| function | tran | at most 5 % | 1.35 % | 0.51 % | 1.77 % (ff_m40_3v6, low power) |
-| gain_error | ac | at most 3 % | 0.0016 % | 0.0048 % | 0.059 % (ff_125_3v6, low power) |
-| bandwidth_lp | ac | at least 20 MHz | 50.3 MHz | | 40.5 MHz (ss_125_3v0) |
-| bandwidth_hs | ac | at least 100 MHz | | 146.9 MHz | 118.8 MHz (ss_125_3v0) |
-| zin_lp | impedance | at most 800 Ohm | 47.9 Ohm | | 75.1 Ohm (ss_125_3v0) |
-| zin_hs | impedance | at most 250 Ohm | | 7.8 Ohm | 11.8 Ohm (ss_125_3v0) |
-| zout | impedance | reported | 1200 kOhm | 1181 kOhm | 1102 kOhm, the least |
-| phase_margin | loop | at least 55 deg | 67.3 deg | 66.8 deg | 64.5 deg (ff_m40_3v6, high speed) |
-| supply_lp | idd | at most 0.5 mA | 0.362 mA | | tt only |
-| supply_hs | idd | at most 2.0 mA | | 1.405 mA | tt only |
+| function_typical | tran | at most 3 % | 1.49 % | 0.54 % | tt only |
+| function | tran | at most 5 % | 1.49 % | 0.54 % | 1.90 % (ff_m40_3v6, low power) |
+| gain_error | ac | at most 3 % | 0.010 % | 0.022 % | 0.050 % (ff_125_3v6, low power) |
+| bandwidth_lp | ac | at least 20 MHz | 52.0 MHz | | 42.4 MHz (ss_125_3v0) |
+| bandwidth_hs | ac | at least 100 MHz | | 149.5 MHz | 123.1 MHz (ss_125_3v0) |
+| zin_lp | impedance | at most 800 Ohm | 47.7 Ohm | | 74.8 Ohm (ss_125_3v0) |
+| zin_hs | impedance | at most 250 Ohm | | 7.7 Ohm | 11.8 Ohm (ss_125_3v0) |
+| zout | impedance | reported | 1359 kOhm | 1332 kOhm | 1260 kOhm, the least |
+| phase_margin | loop | at least 55 deg | 58.0 deg | 58.5 deg | 56.3 deg (ff_m40_3v6, high speed) |
+| well_stability | well | at least 55 deg | 73.1 deg | 89.9 deg | 68.5 deg (ss_m40_3v0, low power) |
+| supply_lp | idd | at most 0.5 mA | 0.372 mA | | tt only |
+| supply_hs | idd | at most 2.0 mA | | 1.444 mA | tt only |
 | startup | startup | at most 10 us | 0 us | 0 us | 0 us |
-| cmrr | trim | at least 40 dB | 54.9 dB | 52.1 dB | 49.1 dB (ff_125_3v6, high speed) |
-| cmrr_own_code | trim | at least 50 dB (stretch) | 54.9 dB | 52.1 dB | tt only |
-| cmrr_untrimmed | trim | reported | 49.3 dB | 50.2 dB | 48.4 dB, the least |
+| cmrr | trim | at least 40 dB | 53.8 dB | 50.7 dB | 48.7 dB (ff_125_3v6, high speed) |
+| cmrr_own_code | trim | at least 50 dB (stretch) | 53.8 dB | 50.7 dB | tt only |
+| cmrr_untrimmed | trim | reported | 50.4 dB | 50.0 dB | 49.1 dB, the least |
+| rule_latchup | rules | no violation | | | 0 |
+| rule_wide_metal | rules | no violation | | | 0 |
+| core_area | layout | reported | | | 135,480 um2 |
 
-The search found codes 15 to 17 over the 30 samples at tt. The settling time is measured from the end of the supply ramp, and 0 us means that both outputs and both inputs were settled when the ramp ended. Rows not met and parts not built yet stand in `signoff/pending`, each with its reason.
+The phase margin is the worst of three bias points (at rest and 0.6 I_B into and out of both inputs), and the function rows are the worse of the common mode in quadrature and in phase. The search found codes 15 to 17 over the 200 samples of `make mc`. The settling time is measured from the end of the supply ramp, and 0 us means that both outputs and both inputs were settled when the ramp ended. Rows not met and parts not built yet stand in `signoff/pending`, each with its reason.
+
+The core's own configuration holds rows on the core alone, with the project's limits, on its extracted netlist and drawn geometry (same sign-off run, every row met):
+
+| Row | Bench | Limit | Worst |
+|---|---|---|---|
+| trim_span_low | weights | -6.75 to -5.75 % (16/256 below code 16) | -6.22 % (ff_m40_3v6, low power) |
+| trim_span_high | weights | 5.35 to 6.35 % (15/256 above code 16) | 5.97 % (ff_m40_3v6, high speed) |
+| segment_weight | weights | at most 0.25 LSB | 0.16 LSB (ff_m40_3v6, high speed) |
+| diode_wiring | wiring | at most 150 fF | 100.3 fF (DA) |
+| diode_coupling | wiring | at most 50 fF | 2.8 fF |
+| leg_metal | legs | at most 0.5 Ohm | 0.20 Ohm |
 
 ## Set-up
 
