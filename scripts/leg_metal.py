@@ -13,15 +13,13 @@ crowding at bends and T-junctions and the spreading from a narrow label or via i
 are typical at 27 C and are applied to the drawn widths, without the kit's line width deltas.
 """
 
-import argparse
-import os
 import sys
 from collections import defaultdict
 
 import klayout.db as db
 import klayout.pex as pex
 
-from rules import LAYERS, LayoutError, load_top, netlist_nets, region
+from rules import LAYERS, LayoutError, arguments, load_top, netlist_nets, region
 
 LEGS = ["S17", "S3", "S5", "S18", "S4", "S6"]
 MATCHED = [("S17", "S3"), ("S18", "S4"), ("S17", "S18"), ("S3", "S4"), ("S5", "S6")]
@@ -176,8 +174,18 @@ def mismatch(values):
     return max(abs(values[a] - values[b]) for a, b in MATCHED)
 
 
-def measure(path, cell_name=None):
+def check_legs(nets):
+    """Every leg's node must be a net of the extracted netlist, flat names ending in the label."""
+    for leg in LEGS:
+        name = leg.lower()
+        if not any(net == name or net.endswith("_" + name) for net in nets):
+            raise LayoutError(f"the extracted netlist has no net {leg}")
+
+
+def measure(path, cell_name=None, netlist=None):
     layout, top = load_top(path, cell_name)
+    if netlist:
+        check_legs(netlist_nets(netlist, top.name))
     shapes = {name: region(layout, top, name) for name in ["Activ", *SHEET_OHM, *(cut[0] for cut in CUTS)]}
     for found in shapes.values():
         found.merge()
@@ -193,26 +201,10 @@ def measure(path, cell_name=None):
     return values
 
 
-def check_legs(nets):
-    """Every leg's node must be a net of the extracted netlist, flat names ending in the label."""
-    for leg in LEGS:
-        name = leg.lower()
-        if not any(net == name or net.endswith("_" + name) for net in nets):
-            raise LayoutError(f"the extracted netlist has no net {leg}")
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds")
-    parser.add_argument("--cell", help="top cell (default: the only top cell)")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="extracted netlist of the same cell, checked to hold every leg (default: $SIGNOFF_NETLIST)")
-    args = parser.parse_args(argv)
+    args = arguments(__doc__.splitlines()[0], argv)
     try:
-        values = measure(args.gds, args.cell)
-        if args.netlist:
-            layout, top = load_top(args.gds, args.cell)
-            check_legs(netlist_nets(args.netlist, top.name))
+        values = measure(args.gds, args.cell, args.netlist)
     except LayoutError as error:
         print(f"leg_metal: {error}", file=sys.stderr)
         return 2

@@ -166,24 +166,29 @@ def netlist_nets(path, cell_name):
     return nets
 
 
-def measure(path, cell_name=None):
+def arguments(description, argv):
+    """GDS, top cell and the extracted netlist of that cell, which the sign-off hands over."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds")
+    parser.add_argument("--cell", help="top cell (default: the only top cell)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="extracted netlist of the same cell, checked against the GDS (default: $SIGNOFF_NETLIST)")
+    return parser.parse_args(argv)
+
+
+def measure(path, cell_name=None, netlist=None):
     layout, top = load_top(path, cell_name)
+    if netlist:
+        netlist_nets(netlist, top.name)
     if all(region(layout, top, name).is_empty() for name in CHECKED):
         raise LayoutError(f"{path}: cell {top.name} holds no Activ or metal to check")
     return layout, latchup(layout, top), wide_metal(layout, top)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds")
-    parser.add_argument("--cell", help="top cell (default: the only top cell)")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="extracted netlist of the same cell, checked to name it (default: $SIGNOFF_NETLIST)")
-    args = parser.parse_args(argv)
+    args = arguments(__doc__.splitlines()[0], argv)
     try:
-        layout, latchup_found, wide_found = measure(args.gds, args.cell)
-        if args.netlist:
-            netlist_nets(args.netlist, args.cell or layout.top_cell().name)
+        layout, latchup_found, wide_found = measure(args.gds, args.cell, args.netlist)
     except LayoutError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 2

@@ -4,6 +4,7 @@ import sys
 import klayout.db as db
 import pytest
 
+import printed
 import leg_metal
 from rules import LAYERS
 
@@ -48,9 +49,7 @@ def write_gds(path, lengths, draw=strap, skip=()):
 
 
 def figures(capsys, *argv):
-    status = leg_metal.main([str(arg) for arg in argv])
-    lines = capsys.readouterr().out.split("\n")
-    return status, {name: float(value) for name, value in (line.split(" = ") for line in lines if line)}
+    return printed.figures(leg_metal.main, capsys, *argv)
 
 
 def equal_legs(length=100.0):
@@ -136,3 +135,15 @@ def test_every_leg_must_be_a_net_of_the_netlist():
         leg_metal.check_legs(nets - {"xfirst_s4"})
     with pytest.raises(leg_metal.LayoutError):
         leg_metal.check_legs((nets - {"xfirst_s3"}) | {"xfirst_s33"})
+
+
+def test_netlist_without_a_leg_fails(tmp_path, capsys):
+    gds = write_gds(tmp_path / "legs.gds", equal_legs())
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt core S17 S3 S5 S18 S4 S6\n.ends\n")
+    status, found = figures(capsys, gds, "--netlist", netlist)
+    assert status == 0
+    netlist.write_text(".subckt core S17 S3 S5 S18 S4\n.ends\n")
+    status, found = figures(capsys, gds, "--netlist", netlist)
+    assert status != 0
+    assert found == {}

@@ -4,6 +4,7 @@ import sys
 import klayout.db as db
 import pytest
 
+import printed
 import rules
 
 TIE = [("Activ", (0, 0, 2, 2)), ("pSD", (-0.2, -0.2, 2.2, 2.2))]
@@ -48,9 +49,7 @@ def write_gds(path, shapes, cells=("core",)):
 
 
 def figures(capsys, *argv):
-    status = rules.main([str(arg) for arg in argv])
-    lines = capsys.readouterr().out.split("\n")
-    return status, {name: float(value) for name, value in (line.split(" = ") for line in lines if line)}
+    return printed.figures(rules.main, capsys, *argv)
 
 
 def test_clean_case_has_no_violation(tmp_path, capsys):
