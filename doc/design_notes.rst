@@ -118,7 +118,12 @@ Diode cascodes held by one static VBPC at the in-phase peaks
    the diode's VSG is little more than the threshold at the hot fast corner
    and low current, so no split of the VSG meets 100 mV on both. The
    bandwidth at ss_125_3v0, hs = 1, moved from 118.8 to 118.1 MHz with the
-   copy's gate on DA (ac, schematic).
+   copy's gate on DA (ac, schematic). The two copy and bias legs of a side
+   draw 26.0 uA at high speed and 6.7 uA at low power (operating point of
+   the headroom deck, tt, at rest), a branch that the plan's current budget
+   does not hold. The supply current at tt is 1.444 mA and 0.372 mA (idd,
+   sign-off run), against 1.45 mA and 0.36 mA in that budget and the
+   specification's 2.0 mA and 0.5 mA.
 
    Attempt 3 raises the diode's VSG, which the two margins share, through
    the body effect. The well buffer M30 is half the width of the replica
@@ -133,10 +138,10 @@ Diode cascodes held by one static VBPC at the in-phase peaks
    worst-case passives, hs = 0, 0.4 I_B), M3 and M4 62 mV and M5 and M6
    64 mV (ss_125_3v0, hs = 0, 0.4 I_B), M19 and M20 66 mV (ss_125_3v0,
    hs = 1, 1.6 I_B), and a cross sum of at least 185 mV. The well loop keeps
-   70.9 deg (well, ff_m40_3v6, hs = 0). At 0.4 I_B and the hot fast corner
-   the diode's VSG still leaves about 160 mV for the M17 and M52 margins
-   together, against the 200 mV that 100 mV on each needs, so the margin
-   stays on the pending list with these figures.
+   70.9 deg (well, ff_m40_3v6, hs = 0, extracted core). At 0.4 I_B and the
+   hot fast corner the diode's VSG still leaves about 160 mV for the M17
+   and M52 margins together, against the 200 mV that 100 mV on each needs,
+   so the margin stays on the pending list with these figures.
 
 Source-resistor term of the trim residual over budget
    The block run of the residual budget (make budget, 20 seeds, tt,
@@ -255,3 +260,11 @@ Layout build lost a PCell module when two faults were built at once
    name and deletes it after the import, so the two builds raced on one
    file. Each build now loads the library through its own temporary folder,
    and three builds at once gave the same GDS as one.
+
+Typical table and crossings report stopped by a sweep over both ranges
+   make sim and make crossings run each bench in both ranges, and signoff sim
+   then judges a row of one range in the other (bandwidth_hs at hs = 0) and
+   exits with 1, which stopped both scripts before they wrote anything. The
+   scripts no longer read the exit status. The typical table fails unless
+   every bench printed its figures in both ranges, and the crossings report
+   fails when a run gave no value.

@@ -93,7 +93,7 @@ Other targets run outside CI and record their results in doc/:
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | INA, INB | current input | held at one VGS of M7, 0.577 to 0.903 V over every corner, both ranges and the full-scale peaks (make headroom, schematic) |
-| OUTA, OUTB | current output | compliance from 1.25 V to VDD - 1.3 V |
+| OUTA, OUTB | current output | compliance from 1.25 V to VDD - 1.3 V, an estimate from the plan's headroom budget that no bench measures yet |
 | IREF | bias input | 10 uA sunk into the pin |
 | HS | logic input | 1 selects the high-speed range, 0 the low-power range |
 | TRIM4 to TRIM0 | logic input | trim code, 16 is midscale |
