@@ -12,13 +12,18 @@ def run_bench(bench, workdir, params, standin="bench_standin.spice"):
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     text = text.replace(".include ../ip/loumir.spice", f".include {CASES / standin}")
     text = text.replace(".include fixture.spice", f".include {ROOT / 'benches' / 'fixture.spice'}")
+    return run_deck(text, bench, workdir, params)
+
+
+def run_deck(text, name, workdir, params):
+    """Runs a deck with the parameters after its title line and returns its printed figures."""
     lines = text.splitlines()
-    header = ["* test header", ".temp 27"] + [f".param {name} = {value}" for name, value in params.items()]
-    deck = Path(workdir) / f"{bench}.sp"
+    header = ["* test header", ".temp 27"] + [f".param {key} = {value}" for key, value in params.items()]
+    deck = Path(workdir) / f"{name}.sp"
     deck.write_text("\n".join(lines[:1] + header + lines[1:]) + "\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True)
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {bench}: {result.stdout[-2000:]}{result.stderr[-2000:]}")
+        raise RuntimeError(f"ngspice failed on {name}: {result.stdout[-2000:]}{result.stderr[-2000:]}")
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line.strip())
