@@ -5,7 +5,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_m40_3v0 ss_125_3v0 ff_m40_3v6 ff_125_3v6
 CORNER ?= tt
-.PHONY: sim corners test check pytest layout picture signoff pending headroom crossings mc budget clean
+FLOW_HOME ?= /opt/orfs/flow
+.PHONY: sim corners test check pytest layout picture signoff pending headroom crossings mc budget flow sweep datasheet cosim overload clean
 
 sim: check
 	$(PYTHON) scripts/typical.py --corner $(CORNER)
@@ -13,7 +14,7 @@ sim: check
 corners:
 	@for corner in $(CORNERS); do $(MAKE) --no-print-directory sim CORNER=$$corner || exit 1; done
 
-test: check pytest layout signoff
+test: check pytest layout signoff datasheet
 
 $(VENV)/installed: requirements.txt
 	@command -v python3 >/dev/null || { echo "missing: python3"; exit 1; }
@@ -23,12 +24,13 @@ $(VENV)/installed: requirements.txt
 
 check: $(VENV)/installed
 	@missing=0; \
-	for tool in ngspice signoff; do \
+	for tool in ngspice signoff iverilog vvp yosys openroad sta; do \
 	  command -v $$tool >/dev/null || { echo "missing: $$tool is not on PATH"; missing=1; }; \
 	done; \
 	[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "missing: PDK_ROOT does not hold ihp-sg13g2"; missing=1; }; \
 	$(PYTHON) -c "import pytest, klayout.db" 2>/dev/null || { echo "missing: pytest or klayout for $(PYTHON), run $(PYTHON) -m pip install -r requirements.txt"; missing=1; }; \
-	[ $$missing = 0 ] && echo "check: ngspice, signoff, the kit and the Python packages are present"; \
+	[ -f "$(FLOW_HOME)/Makefile" ] || { echo "missing: FLOW_HOME does not hold OpenROAD-flow-scripts"; missing=1; }; \
+	[ $$missing = 0 ] && echo "check: ngspice, signoff, Icarus, the OpenROAD flow, the kit and the Python packages are present"; \
 	exit $$missing
 
 pytest:
@@ -63,6 +65,23 @@ mc: check
 
 budget:
 	$(PYTHON) scripts/trim_budget.py
+
+flow:
+	python3 flow/sar_flow.py
+
+sweep: check
+	$(PYTHON) scripts/sweep.py --jobs 4
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/loumir/spec/values.csv
+
+cosim: check layout
+	signoff sim crossings/cosim.toml cosim --corner tt --samples 30 -j 3
+	signoff sim crossings/cosim.toml trim --corner tt --samples 30 -j 3
+	signoff sim crossings/cosim.toml cosim_sources cosim_unswapped --corner tt --samples 3 -j 3
+
+overload: check
+	signoff sim crossings/overload.toml overload --corner tt --at hs=0
 
 clean:
 	rm -rf build

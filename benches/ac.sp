@@ -19,6 +19,8 @@ ac dec 50 10k 10g
 let gain = i(vsensea) - i(vsenseb)
 let gain_re = real(gain)
 let gain_mag = mag(gain)
+* the curve for the datasheet, in the run's own folder
+wrdata gain.txt gain_mag
 meas ac reference find gain_re at=100k
 let gain_error_pct = 100*abs(reference - 1)
 let relative = gain_mag*sqrt(2)/abs(reference)

@@ -280,9 +280,10 @@ def run(args):
     return figures(log)
 
 
-def main(argv=None):
+def bench_parser(description):
+    """Arguments of a command bench, each defaulting to the variable that the sign-off sets."""
     env = os.environ
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--header", default=env.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=env.get("SIGNOFF_NETLIST"))
     parser.add_argument("--top", default=str(ROOT / "ip" / "loumir.spice"))
@@ -290,10 +291,19 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=env.get("SIGNOFF_VDD"))
     parser.add_argument("--temp", type=float, default=env.get("SIGNOFF_TEMP"))
     parser.add_argument("--hs", type=lambda text: int(float(text)), default=env.get("SIGNOFF_HS"))
-    args = parser.parse_args(argv)
-    for name in ("header", "netlist", "dir", "vdd", "temp", "hs"):
+    return parser
+
+
+def require(parser, args, names):
+    for name in names:
         if getattr(args, name) is None:
             parser.error(f"--{name} (or its SIGNOFF_ variable) is required")
+
+
+def main(argv=None):
+    parser = bench_parser(__doc__.splitlines()[0])
+    args = parser.parse_args(argv)
+    require(parser, args, ("header", "netlist", "dir", "vdd", "temp", "hs"))
     try:
         result = run(args)
     except (RuntimeError, ValueError, OSError) as error:

@@ -268,3 +268,34 @@ Typical table and crossings report stopped by a sweep over both ranges
    scripts no longer read the exit status. The typical table fails unless
    every bench printed its figures in both ranges, and the crossings report
    fails when a run gave no value.
+
+Model and search logic
+----------------------
+
+Model 0.18 % off the transistors at code 31 with two poles
+   The first model had only the input and diode poles, and its A_cd missed the
+   whole buffer's by 0.18 % of the differential gain at code 31 (model bench,
+   tt, low power, extracted core). The real parts agreed within 0.005 %, while
+   the transistors' A_cd carried an imaginary part of 1.3e-3 to 2.0e-3 at
+   100 kHz. It comes from the second group, whose 64 large units load GN with
+   a pole near 6.5 MHz in the low-power range, so the subtracted half current
+   lags. The model now mirrors the summed half currents behind a second-group
+   pole, measured in the core's block run from side b's copy of a current
+   pushed into DA, and the error fell to 0.088 %.
+
+Segment weights from the second group's supply current
+   The core's block run splits the first and second groups through the second
+   group's current in its own VSS source. That current also moves a little
+   with the code in ways the mirror equations do not hold, and the 1 LSB
+   segment came out 3.5 % heavy (1.067 against 1.031 LSB from the output
+   difference, tt, low power). Each segment's weight is now read from the
+   change of the output difference that it makes, which is what the trim
+   moves. The 1 LSB segment, eight units in series, also lags the fixed part
+   with a pole near 0.9 MHz, so each segment got its own pole.
+
+Diode pole counted twice in the segment lag
+   The segment readings of the block run already hold the diode node's pole,
+   and the model applied it again, which left an error that grew with the
+   code to 0.054 % at code 31 (tt, low power). The diode pole is now taken out
+   of the segment readings with the second-group pole, and the worst error at
+   tt, low power, is 0.036 %.

@@ -78,16 +78,19 @@ figures from this project's runs name their bench.
      - minor
      - Trim and range pins swing from VSS to VDD, driven through the host's
        level shifters. The testbench drives them at VDD levels.
-     - The d_cosim run of the search logic is not built yet and is on the
-       pending list.
+     - The d_cosim run of the search logic (make cosim, tt, extracted core,
+       30 samples), which drives the trim pins at VDD levels through 1 kOhm
+       and found the trim bench's code on every sample (doc/cosim.rst).
    * - DR8
      - A one-LSB segment at the same length as a 400 um2 device is about
        0.33 um wide, and the width offset makes the midscale step 1.5 LSB.
      - minor
      - One unit device of 8 LSB for the whole second group. The 4, 2 and
        1 LSB segments are 2, 4 and 8 units in series.
-     - The trim array is built that way. The core's trim-span row and the
-       model's extracted weights are not built yet.
+     - The trim array is built that way. Rows trim_span_low, trim_span_high
+       and segment_weight of the core's configuration (extracted), and the
+       model bench, which reads each segment's weight and pole from the
+       extracted core at every corner for row model_agreement.
    * - DR9
      - About 120 CPU-minutes of benches, and a fault judged on row cmrr
        would rerun all 300 trim runs.
@@ -108,8 +111,10 @@ figures from this project's runs name their bench.
      - minor
      - A step of 40 % of I_B, and the production procedure swaps the two
        sources and adds the readings.
-     - Not built yet. The datasheet and the search logic's mismatched-source
-       case are on the pending list.
+     - The production trim procedure of the datasheet, the swapped phases of
+       the search logic, and two cases of sar_bench with 2 % between the
+       step sources in either order, which would move the code by 5 LSB
+       without the swap (row logic_bench).
    * - DR12
      - IREF entered a cascode whose gate is made from VDD, so at the start
        of the ramp the pin is driven toward 100 V.
@@ -153,7 +158,8 @@ figures from this project's runs name their bench.
        DC operating points with RELTOL 1e-6, VNTOL 1 nV and ABSTOL 1 fA, and
        defines every current as positive into its pin.
      - Known-answer tests of the search at planted offsets of +-0.4 and
-       +-0.6 LSB (tests/test_trim.py).
+       +-0.6 LSB (tests/test_trim.py), and the same offsets planted in the
+       model around the search logic (sar_bench, row logic_bench).
    * - R1
      - Every acceptance row runs on the schematic core with estimated wire
        loads. A drawn resistor array that brings the M17 diode node to
@@ -178,8 +184,9 @@ figures from this project's runs name their bench.
        at -20 %, which falls as the code rises.
      - The trim bench and its known-answer tests, which plant offsets of
        +-0.4 and +-0.6 LSB and expect codes 16, 16, 17 and 15. The search
-       logic and the datasheet procedure are not built yet, and their
-       pending entries carry the same definition.
+       logic (sar_bench, row logic_bench, and the planted fault
+       search_compare, which inverts its comparison) and the datasheet
+       procedure use the same definition.
    * - R3
      - The model's trim weights come from the same trim netlist as the
        transistor runs, so a segment of the wrong weight (4 and 2 LSB

@@ -86,6 +86,11 @@ Other targets run outside CI and record their results in doc/:
 | `make mc` | the 200-sample trim run, in doc/mc_samples.csv and doc/cmrr_histogram.png |
 | `make budget` | the block measurement of the trim residual budget |
 | `make picture` | the layout picture doc/cmff_core_layout.png |
+| `make sweep` | the 32-code trim sweep of the model and the transistors at every corner in both ranges, in doc/trim_sweep.csv and doc/trim_sweep.png |
+| `make datasheet` | the generated tables and plots of doc/datasheet.rst, from the last sign-off run in build/signoff/loumir |
+| `make overload` | the overload bench, an input current of 1.5 I_B for 2 us, at tt in the low-power range |
+| `make flow` | the trim search logic through the stock OpenROAD flow, in build/flow |
+| `make cosim` | the search logic through d_cosim against the transistors at tt on 30 mismatch samples, beside the trim bench's codes, in doc/cosim.rst |
 
 ## Pins
 
@@ -110,10 +115,13 @@ The trim search steps the common-mode input current by +20 % and then -20 % of I
 |---|---|
 | ip/ | one hand-written SPICE file a block, and the top level `loumir.spice` |
 | layout/ | the script that draws the core, one file for each group and the shared helpers |
-| benches/ | the product benches (ngspice decks), their fixture, the trim search and the core's own benches |
+| benches/ | the product benches (ngspice decks), their fixture, the trim search, the model bench, the search logic's testbench and reset test, and the core's own benches |
 | benches/blocks/ | block benches used while sizing, one corner each |
+| model/ | the real-number SystemVerilog model of the buffer |
+| rtl/ | the trim search logic in SystemVerilog |
+| flow/ | the script, configuration and constraints that take the search logic through the kit's stock OpenROAD flow |
 | signoff/ | the sign-off configurations of the buffer and of the drawn core, the specification's locked limits and the pending list |
-| crossings/ | configurations for the corners outside the locked set |
+| crossings/ | configurations outside CI: the corners outside the locked set, the d_cosim run and the overload bench |
 | scripts/ | the headroom table, the layout rule and leg-metal measurements, the trim residual budget, the crossing and Monte Carlo runs and the bench time report |
 | tests/ | measurement tests on behavioural stand-ins, and the planted faults |
-| doc/ | design notes, design review, trim residual budget, headroom table, crossings and the layout picture |
+| doc/ | datasheet, design notes, design review, trim residual budget, headroom table, crossings, the d_cosim record, the trim sweep and the plots |
