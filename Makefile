@@ -6,7 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_m40_3v0 ss_125_3v0 ff_m40_3v6 ff_125_3v6
 CORNER ?= tt
 FLOW_HOME ?= /opt/orfs/flow
-.PHONY: sim corners test check pytest layout picture signoff pending headroom crossings mc budget flow sweep datasheet cosim overload clean
+comma := ,
+space := $(empty) $(empty)
+.PHONY: sim corners test check pytest layout picture signoff pending headroom crossings mc budget flow sweep datasheet cosim overload compliance clean
 
 sim: check
 	$(PYTHON) scripts/typical.py --corner $(CORNER)
@@ -81,7 +83,10 @@ cosim: check layout
 	signoff sim crossings/cosim.toml cosim_sources cosim_unswapped --corner tt --samples 3 -j 3
 
 overload: check
-	signoff sim crossings/overload.toml overload --corner tt --at hs=0
+	signoff sim crossings/benches.toml overload --corner tt --at hs=0
+
+compliance: check
+	signoff sim crossings/benches.toml compliance --corner $(subst $(space),$(comma),$(CORNERS)) --at hs=0,1 -j 4
 
 clean:
 	rm -rf build

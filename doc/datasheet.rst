@@ -30,8 +30,7 @@ Pin          Type           Description
 VDD, VSS     supply         3.0 to 3.6 V
 INA, INB     current input  held at one VGS of M7, 0.577 to 0.903 V over every corner,
                             both ranges and the full-scale peaks
-OUTA, OUTB   current output high impedance, compliance from 1.25 V to VDD - 1.3 V
-                            (estimate, not measured)
+OUTA, OUTB   current output high impedance, compliance from 0.63 V to VDD - 1.05 V
 IREF         bias input     10 uA sunk into the pin
 HS           logic input    1 selects the high-speed range, 0 the low-power range
 TRIM4..TRIM0 logic input    trim code, 16 is midscale
@@ -41,8 +40,12 @@ Every current is counted positive into its pin. The differential gain is +1,
 so current pushed into INA comes out as current pushed into OUTA. Logic
 inputs are static and swing from VSS to VDD, driven by the host through its
 own level shifters. The input voltage range is from ``make headroom``
-(schematic). The output compliance is the plan's estimate from the headroom
-budget, and no bench sweeps the output voltage yet.
+(schematic). The output compliance is from ``make compliance`` (extracted),
+which sweeps both outputs together at every corner in both ranges, at rest
+and at both full-scale peaks (0.6 I_B into one input and 0.2 I_B out of the
+other). Within it each output current stays within 1 % of I_B of its value at
+VDD/2. The narrowest range is at ss_125_3v0 in the high-speed range, from
+0.63 V to 1.95 V on its 3.0 V supply.
 
 Operating conditions
 --------------------

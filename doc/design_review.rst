@@ -142,6 +142,8 @@ figures from this project's runs name their bench.
        less, compliance of 1.25 V to VDD - 1.3 V.
      - ``make headroom`` at both slow corners at 1.45 I_B, and row function
        at ss_125_3v0. The M52 and M53 shortfall is on the pending list.
+       ``make compliance`` (extracted, every corner, both ranges, at rest and
+       at both peaks) measures the output range as 0.63 V to VDD - 1.05 V.
    * - DR15
      - The degenerated diode looks like 1/gm + n R with n of about 1.37, so
        the M17 pole is 196 MHz rather than 250 MHz.

@@ -89,6 +89,7 @@ Other targets run outside CI and record their results in doc/:
 | `make sweep` | the 32-code trim sweep of the model and the transistors at every corner in both ranges, in doc/trim_sweep.csv and doc/trim_sweep.png |
 | `make datasheet` | the generated tables and plots of doc/datasheet.rst, from the last sign-off run in build/signoff/loumir |
 | `make overload` | the overload bench, an input current of 1.5 I_B for 2 us, at tt in the low-power range |
+| `make compliance` | the output voltage range at rest and at the full-scale peaks, at every corner in both ranges |
 | `make flow` | the trim search logic through the stock OpenROAD flow, in build/flow |
 | `make cosim` | the search logic through d_cosim against the transistors at tt on 30 mismatch samples, beside the trim bench's codes, in doc/cosim.rst |
 
@@ -98,7 +99,7 @@ Other targets run outside CI and record their results in doc/:
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | INA, INB | current input | held at one VGS of M7, 0.577 to 0.903 V over every corner, both ranges and the full-scale peaks (make headroom, schematic) |
-| OUTA, OUTB | current output | compliance from 1.25 V to VDD - 1.3 V, an estimate from the plan's headroom budget that no bench measures yet |
+| OUTA, OUTB | current output | compliance from 0.63 V to VDD - 1.05 V over every corner and both ranges, at rest and at both full-scale peaks, within which each output current stays within 1 % of I_B of its value at VDD/2 (make compliance, extracted) |
 | IREF | bias input | 10 uA sunk into the pin |
 | HS | logic input | 1 selects the high-speed range, 0 the low-power range |
 | TRIM4 to TRIM0 | logic input | trim code, 16 is midscale |
@@ -121,7 +122,7 @@ The trim search steps the common-mode input current by +20 % and then -20 % of I
 | rtl/ | the trim search logic in SystemVerilog |
 | flow/ | the script, configuration and constraints that take the search logic through the kit's stock OpenROAD flow |
 | signoff/ | the sign-off configurations of the buffer and of the drawn core, the specification's locked limits and the pending list |
-| crossings/ | configurations outside CI: the corners outside the locked set, the d_cosim run and the overload bench |
+| crossings/ | configurations outside CI: the corners outside the locked set, the d_cosim run and the overload and compliance benches |
 | scripts/ | the headroom table, the layout rule and leg-metal measurements, the trim residual budget, the crossing and Monte Carlo runs and the bench time report |
 | tests/ | measurement tests on behavioural stand-ins, and the planted faults |
 | doc/ | datasheet, design notes, design review, trim residual budget, headroom table, crossings, the d_cosim record, the trim sweep and the plots |
