@@ -75,7 +75,7 @@ sweep: check
 	$(PYTHON) scripts/sweep.py --jobs 4
 
 datasheet:
-	$(PYTHON) scripts/datasheet.py build/signoff/loumir/spec/values.csv
+	$(PYTHON) scripts/datasheet.py build/signoff/loumir/spec/values.csv $(if $(LABEL),--label "$(LABEL)")
 
 cosim: check layout
 	signoff sim crossings/cosim.toml cosim --corner tt --samples 30 -j 3

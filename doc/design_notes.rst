@@ -299,3 +299,10 @@ Diode pole counted twice in the segment lag
    code to 0.054 % at code 31 (tt, low power). The diode pole is now taken out
    of the segment readings with the second-group pole, and the worst error at
    tt, low power, is 0.036 %.
+
+Core area read as a corner in the first datasheet table
+   The first table from the sign-off run's values.csv listed the core's area
+   as measured at the corner "the", because the sign-off places that figure
+   at "the bounding box of cmff_core" and the generator took the first word
+   of every place as its corner. A place that names no corner now counts as
+   the drawing's own figure, which is also its typical value.

@@ -76,7 +76,7 @@ cmrr,tt hs=0 sample 1,55.0,dB,schematic
 cmrr,tt hs=0 sample 2,51.0,dB,schematic
 cmrr,tt hs=0 sample 3,53.0,dB,schematic
 cmrr,ff_125_3v6 hs=0 sample 1,49.0,dB,schematic
-core_area,tt,135480,um2,extracted
+core_area,the bounding box of cmff_core,135480,um2,extracted
 """
 
 
@@ -97,6 +97,7 @@ def test_values_summary_known_answer(tmp_path):
     assert cmrr["typ"] == 53.0
     assert cmrr["count"] == 4
     assert lines[("core_area", None)]["typ"] == 135480
+    assert lines[("core_area", None)]["min_at"] == datasheet.PLACE
 
 
 def test_summary_in_both_orders():

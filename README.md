@@ -54,8 +54,14 @@ Every figure simulates the drawn core from its extracted netlist (capacitance on
 | rule_latchup | rules | no violation | | | 0 |
 | rule_wide_metal | rules | no violation | | | 0 |
 | core_area | layout | reported | | | 135,480 um2 |
+| model_agreement | model | at most 0.2 % | 0.036 % | 0.016 % | 0.041 % (ss_125_3v0, low power) |
+| logic_bench | sar_bench | no failure | | | 0 of 26 planted cases |
+| logic_reset | sar_reset | no unknown output | | | 0 |
+| logic_slack_slow | sar_flow | at least 0 ns | | | 0.380 ns (hold, slow corner of the flow) |
+| logic_slack_fast | sar_flow | at least 0 ns | | | 0.131 ns (hold, fast corner of the flow) |
+| logic_routing | sar_flow | no violation | | | 0 |
 
-The phase margin is the worst of three bias points (at rest and 0.6 I_B into and out of both inputs), and the function rows are the worse of the common mode in quadrature and in phase. The search found codes 15 to 17 over the 200 samples of `make mc`. The settling time is measured from the end of the supply ramp, and 0 us means that both outputs and both inputs were settled when the ramp ended. Rows not met and parts not built yet stand in `signoff/pending`, each with its reason.
+The phase margin is the worst of three bias points (at rest and 0.6 I_B into and out of both inputs), and the function rows are the worse of the common mode in quadrature and in phase. The search found codes 15 to 17 over the 200 samples of `make mc`. The settling time is measured from the end of the supply ramp, and 0 us means that both outputs and both inputs were settled when the ramp ended. The model row compares the real-number model with the transistors of the whole buffer over the 32 codes, and the logic rows come from the search logic's testbench around the model, its reset test in Icarus and its run through the stock OpenROAD flow at the flow's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5 % derate. Both configurations gave `SIGNOFF PASS` in that run. The figures not yet met that no sign-off row judges stand in `signoff/pending`, each with its reason. The datasheet, doc/datasheet.rst, holds the minimum, typical and maximum of every row, the pins of the search logic and the production trim procedure.
 
 The core's own configuration holds rows on the core alone, with the project's limits, on its extracted netlist and drawn geometry (same sign-off run, every row met):
 
@@ -75,7 +81,7 @@ make sim
 make test
 ```
 
-Both targets first check for ngspice, the `signoff` command and the kit under `PDK_ROOT`, and say which is missing. They create `build/venv` with the packages of `requirements.txt` when it is absent, which needs `python3` with its venv module (`apt-get install make python3-venv` on a fresh machine). `make sim` runs the main benches at tt (or `CORNER=...`) in both ranges, on the extracted core, and prints the rows as a table. `make test` runs the measurement tests (pytest), draws the core (`make layout`) and then runs `signoff run` on each configuration in `signoff/`. The project needs the `signoff` command, the sign-off tool installed on the design machines, which runs DRC, LVS and extraction on the drawn core and the benches at every corner and mismatch sample, and holds each figure to the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While unmet rows or unbuilt parts stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`. CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
+Both targets first check for ngspice, the `signoff` command, Icarus, Yosys, OpenROAD, the OpenROAD flow scripts under `FLOW_HOME` and the kit under `PDK_ROOT`, and say which is missing. They create `build/venv` with the packages of `requirements.txt` when it is absent, which needs `python3` with its venv module (`apt-get install make python3-venv` on a fresh machine). `make sim` runs the main benches at tt (or `CORNER=...`) in both ranges, on the extracted core, and prints the rows as a table. `make test` runs the measurement tests (pytest), draws the core (`make layout`) and then runs `signoff run` on each configuration in `signoff/`. The project needs the `signoff` command, the sign-off tool installed on the design machines, which runs DRC, LVS and extraction on the drawn core and the benches at every corner and mismatch sample, and holds each figure to the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. A row listed in `signoff/pending` leaves the verdict at `SIGNOFF OPEN`. After the sign-off, `make test` writes the datasheet's generated tables and plots from the run (`make datasheet`). CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
 
 Other targets run outside CI and record their results in doc/:
 
