@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Output compliance from the sweeps of benches/compliance.sp.
 
-The range of a case is the span of output voltage around VDD/2 in which both
-output currents stay within 1 % of I_B of their values at VDD/2. The figures
-are the worst edges over rest and both full-scale peaks.
+Each case's range is the span around VDD/2 in which both output currents stay
+within 1 % of I_B of their values at VDD/2.
 """
 
 import os

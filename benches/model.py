@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
 """Real-number model of Loumir against its transistors over the 32 trim codes.
 
-The model's parameters come from block runs at the corner in both ranges. The
-input stages are run alone with their pads and their diode node held at its
-operating point. The core is run with its bias cell and the bias generator,
-each diode node fed by the current and loaded by the capacitance that the
-input stage showed. The whole buffer is then run over the 32 codes at the
-corner and range, and so is the model with the card of the block runs.
+The model's card comes from block runs alone, never from the whole-buffer
+sweep that it is compared with.
 """
 
 import csv

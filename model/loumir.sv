@@ -1,15 +1,12 @@
 `timescale 1ns / 1ps
 
-// Every current is counted positive into its pin. A card file, when given,
-// sets every parameter of both ranges, one line a parameter: name, value at
-// low power, value at high speed.
-
 module loumir #(
     parameter CARD = "",
     parameter real TIME_STEP_NS = 0.5
 ) (
     input  logic       hs,
     input  logic [4:0] trim,
+    // currents in A, positive into the pins
     input  real        i_ina,
     input  real        i_inb,
     output real        i_outa,
@@ -86,6 +83,7 @@ module loumir #(
             segment[bit_index] = summed_late;
     end
 
+    // one line a parameter: name, value at low power, value at high speed
     task automatic read_card(input string path);
         int    file;
         int    fields;

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Tables and plots of the datasheet from the last sign-off run.
-
-The electrical characteristics come from the run's spec/values.csv, the gain
-curves from the ac bench's run folders at tt and the trim sweep from the model
-bench's run folders. Every output says that it is generated.
-"""
+"""Tables and plots of the datasheet from the last sign-off run."""
 
 import argparse
 import csv

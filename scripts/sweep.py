@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""The 32-code trim sweep of the model and the transistors at every corner and range.
-
-Each run of the model bench leaves sweep.csv in its folder. This script
-either runs the bench at every corner (signoff sim) or reads the folders of an
-earlier run, and writes one table over the corners and ranges and a plot of
-A_cd against the code at tt.
-"""
+"""The 32-code trim sweep of the model and the transistors at every corner and range."""
 
 import argparse
 import csv
