@@ -387,20 +387,6 @@ echo "transistors common {code} $&gain_re $&gain_im"
 """
 
 
-def start_deck(header, netlist, top, vdd, temp, hs):
-    return f"""sweep start point
-{trim.circuit(header, netlist, top)}
-.control
-{TOLERANCES}
-{trim.set_conditions(vdd, temp, hs)}
-{trim.set_code(str(trim.MIDSCALE))}
-op
-print all > {trim.START_FILE}
-.endc
-.end
-"""
-
-
 def read_gains(log, source):
     """Complex differential and common-mode gains of every code, from 'source kind code re im' lines."""
     gains = {}
@@ -497,13 +483,7 @@ def run(args):
     card.write_text(card_text(ranges))
     model = read_gains(simulate_model(workdir, card, args.hs), "model")
 
-    start = workdir / trim.START_FILE
-    start.unlink(missing_ok=True)
-    trim.simulate(workdir, "start", start_deck(header, netlist, top, args.vdd, args.temp, args.hs))
-    if not start.exists():
-        raise RuntimeError("the start point run printed no node voltages")
-    nodeset = workdir / "nodeset.spice"
-    nodeset.write_text(trim.nodesets(start.read_text()))
+    nodeset = trim.start_point(workdir, header, netlist, top, args.vdd, args.temp, args.hs)
     log = trim.simulate(workdir, "sweep", sweep_deck(header, netlist, top, args.vdd, args.temp,
                                                      args.hs, nodeset))
     transistors = read_gains(log, "transistors")

@@ -114,19 +114,31 @@ xdut vdd 0 ina inb outa outb iref hs trim4 trim3 trim2 trim1 trim0 loumir
 """
 
 
-def start_deck(header, netlist, top):
-    """Operating point at the search's conditions and midscale, printed node by node."""
+def start_deck(header, netlist, top, vdd=SEARCH_VDD, temp=SEARCH_TEMP, hs=SEARCH_HS):
+    """Operating point at midscale, at the search's conditions unless others are given, printed node by node."""
     return f"""trim search start point
 {circuit(header, netlist, top)}
 .control
 option reltol=1e-6 vntol=1e-9 abstol=1e-15
-{set_conditions(SEARCH_VDD, SEARCH_TEMP, SEARCH_HS)}
+{set_conditions(vdd, temp, hs)}
 {set_code(MIDSCALE)}
 op
 print all > {START_FILE}
 .endc
 .end
 """
+
+
+def start_point(workdir, header, netlist, top, *conditions):
+    """The nodeset file of the start point; conditions are vdd, temp and hs, or none for the search's."""
+    start = workdir / START_FILE
+    start.unlink(missing_ok=True)
+    simulate(workdir, "start", start_deck(header, netlist, top, *conditions))
+    if not start.exists():
+        raise RuntimeError("the start point run printed no node voltages")
+    nodeset = workdir / "nodeset.spice"
+    nodeset.write_text(nodesets(start.read_text()))
+    return nodeset
 
 
 NODE_LINE = re.compile(r"^(\S+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
@@ -268,14 +280,7 @@ def run(args):
     netlist = Path(args.netlist).resolve()
     top = top_level(args.top, args.netlist)
 
-    start = workdir / START_FILE
-    start.unlink(missing_ok=True)
-    simulate(workdir, "start", start_deck(header, netlist, top))
-    if not start.exists():
-        raise RuntimeError("the start point run printed no node voltages")
-    nodeset = workdir / "nodeset.spice"
-    nodeset.write_text(nodesets(start.read_text()))
-
+    nodeset = start_point(workdir, header, netlist, top)
     log = simulate(workdir, "trim", deck(header, netlist, top, args.vdd, args.temp, args.hs, nodeset))
     return figures(log)
 

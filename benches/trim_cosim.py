@@ -292,12 +292,10 @@ def figures(log, swap):
     return result
 
 
-def simulate(workdir, name, text):
-    """trim.simulate, and the CPU time of its ngspice run."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = trim.simulate(workdir, name, text)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+def child_cpu_seconds():
+    """CPU time of the finished ngspice runs of this process."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run(args):
@@ -310,18 +308,13 @@ def run(args):
 
     compile_logic(workdir, args.settle_cycles, swap)
 
-    start = workdir / trim.START_FILE
-    start.unlink(missing_ok=True)
-    _, start_cpu = simulate(workdir, "start", trim.start_deck(header, netlist, top))
-    if not start.exists():
-        raise RuntimeError("the start point run printed no node voltages")
-    nodeset = workdir / "nodeset.spice"
-    nodeset.write_text(trim.nodesets(start.read_text()))
+    before = child_cpu_seconds()
+    nodeset = trim.start_point(workdir, header, netlist, top)
 
     text = deck(header, netlist, top, nodeset, args.settle_cycles, swap, args.sources, args.options)
-    log, search_cpu = simulate(workdir, "cosim", text)
+    log = trim.simulate(workdir, "cosim", text)
     result = figures(log, swap)
-    result["cpu_s"] = start_cpu + search_cpu
+    result["cpu_s"] = child_cpu_seconds() - before
     return result
 
 

@@ -10,6 +10,7 @@ import tomllib
 from pathlib import Path
 
 import sweep
+from typical import limit_text
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "loumir.limits.toml"
@@ -82,21 +83,6 @@ def number(value):
     if abs(value) >= 1:
         return f"{value:.3g}" if abs(value) < 10 else f"{value:.1f}"
     return f"{value:.3g}"
-
-
-def limit_text(spec):
-    if spec.get("stretch"):
-        prefix = "stretch, "
-    else:
-        prefix = ""
-    parts = []
-    if "min" in spec:
-        parts.append(f"at least {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"at most {spec['max']:g}")
-    if not parts:
-        return "reported"
-    return prefix + " and ".join(parts)
 
 
 def characteristics(values, specs):
