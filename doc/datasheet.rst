@@ -99,7 +99,8 @@ The trim adds binary weights of 1, 2, 4, 8 and 16 LSB to a fixed part of
 240/256 of M13 in side a's subtracting mirror, so the LSB is 1/256 (0.39 %) of
 the subtracted current and code 16 balances the two sides. The span is about
 -6.2 % to +6.0 % of the differential gain (rows trim_span_low and
-trim_span_high of the core's configuration). The common-mode-to-differential
+trim_span_high of the core's configuration, bench weights, extracted, worst
+over its corners). The common-mode-to-differential
 gain falls as the code rises. The plot shows it over the 32 codes at tt in
 both ranges, from the transistors of the whole buffer and from the model, in
 the model bench runs of the last sign-off run. The table of every corner and

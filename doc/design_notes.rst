@@ -281,14 +281,14 @@ Model 0.18 % off the transistors at code 31 with two poles
    a pole near 6.5 MHz in the low-power range, so the subtracted half current
    lags. The model now mirrors the summed half currents behind a second-group
    pole, measured in the core's block run from side b's copy of a current
-   pushed into DA, and the error fell to 0.088 %.
+   pushed into DA, and the error fell to 0.088 % (same bench and corner).
 
 Segment weights from the second group's supply current
    The core's block run splits the first and second groups through the second
    group's current in its own VSS source. That current also moves a little
    with the code in ways the mirror equations do not hold, and the 1 LSB
    segment came out 3.5 % heavy (1.067 against 1.031 LSB from the output
-   difference, tt, low power). Each segment's weight is now read from the
+   difference, model bench's core block run, tt, low power, extracted core). Each segment's weight is now read from the
    change of the output difference that it makes, which is what the trim
    moves. The 1 LSB segment, eight units in series, also lags the fixed part
    with a pole near 0.9 MHz, so each segment got its own pole.
@@ -296,9 +296,9 @@ Segment weights from the second group's supply current
 Diode pole counted twice in the segment lag
    The segment readings of the block run already hold the diode node's pole,
    and the model applied it again, which left an error that grew with the
-   code to 0.054 % at code 31 (tt, low power). The diode pole is now taken out
-   of the segment readings with the second-group pole, and the worst error at
-   tt, low power, is 0.036 %.
+   code to 0.054 % at code 31 (model bench, tt, low power, extracted core).
+   The diode pole is now taken out of the segment readings with the
+   second-group pole, and the worst error there is 0.036 %.
 
 Core area read as a corner in the first datasheet table
    The first table from the sign-off run's values.csv listed the core's area
