@@ -10,13 +10,13 @@ import kit  # noqa: E402
 UNITS = """
 D  D  D  D  D  D  D  D  D  D  D  D  D  D  D
 D  13 12 11 13 12 11 13 12 11 13 12 11 13 D
-D  12 11 13 T0 12 11 13 12 11 T0 13 11 12 D
-D  11 13 12 T0 11 13 T1 12 13 T0 11 12 13 D
+D  12 11 13 D  12 11 13 12 11 D  13 11 12 D
+D  11 13 12 D  11 13 D  12 13 D  11 12 13 D
 D  12 13 11 12 13 11 12 11 13 12 11 13 12 D
-D  D  D  D  T2 T1 T4 T3 T4 T1 T2 D  D  D  D
+D  D  D  D  T0 T2 T4 T3 T4 T1 D  D  D  D  D
 D  12 13 11 12 13 11 12 11 13 12 11 13 12 D
-D  13 12 11 T0 13 12 T1 13 11 T0 12 13 11 D
-D  12 11 13 T0 11 12 13 11 12 T0 13 11 12 D
+D  13 12 11 D  13 12 D  13 11 D  12 13 11 D
+D  12 11 13 D  11 12 13 11 12 D  13 11 12 D
 D  13 11 12 13 11 12 13 11 12 13 11 12 13 D
 D  D  D  D  D  D  D  D  D  D  D  D  D  D  D
 """
@@ -28,10 +28,13 @@ SEGMENTS = {
     "11": ("XA", 1),
     "T4": ("B4", 1),
     "T3": ("B3", 1),
-    "T2": ("B2", 2),
-    "T1": ("B1", 4),
-    "T0": ("B0", 8),
+    "T2": ("B2", 1),
+    "T1": ("B1", 1),
+    "T0": ("B0", 1),
 }
+
+# low-weight segments are single narrow devices at the unit's length, as in the trim netlist
+NARROW = {"T2": "2.58u", "T1": "1.35u", "T0": "0.7u"}
 
 UNIT = {"w": "5u", "l": "7.5u", "ng": "1"}
 BYPASS = {"w": "40u", "l": "0.45u", "ng": "4"}
@@ -191,18 +194,35 @@ def unit_cells(layout, lay):
     gate_x = 0.5 * (gates[0][0] + gates[0][1])
     cells = []
     for name in ("cmff_second_unit", "cmff_second_dummy"):
-        cell = layout.create_cell(name)
-        place(cell, device, 0, 0)
-        for x in strips:
-            add(cell, lay.m1, x - 0.18, STRIP_SPAN[0], x + 0.18, STRIP_SPAN[1])
-        add(cell, lay.poly, gate_x - 0.3, height, gate_x + 0.3, GATE_TRACK + 0.3)
-        square(cell, lay.cont, gate_x, GATE_TRACK, 0.16)
-        square(cell, lay.m1, gate_x, GATE_TRACK, 0.4)
-        cells.append(cell)
+        cells.append(unit_cell(layout, lay, name, device, strips, gate_x, height))
 
     # dummies hold gate, source and drain on one strap
     add(cells[1], lay.m1, strips[0], GATE_TRACK - 0.2, strips[-1], GATE_TRACK + 0.2)
     return cells, strips, gate_x, width, height
+
+
+def unit_cell(layout, lay, name, device, strips, gate_x, height):
+    cell = layout.create_cell(name)
+    place(cell, device, 0, 0)
+    for x in strips:
+        add(cell, lay.m1, x - 0.18, STRIP_SPAN[0], x + 0.18, STRIP_SPAN[1])
+    add(cell, lay.poly, gate_x - 0.3, height, gate_x + 0.3, GATE_TRACK + 0.3)
+    square(cell, lay.cont, gate_x, GATE_TRACK, 0.16)
+    square(cell, lay.m1, gate_x, GATE_TRACK, 0.4)
+    return cell
+
+
+# a narrow segment sits in a unit's place with the unit's strips and gate track
+def narrow_cells(layout, lay, strips, gate_x):
+    cells = {}
+    for entry, width in NARROW.items():
+        device, found, gates, _, height = mos(layout, lay, dict(UNIT, w=width))
+        centre = 0.5 * (gates[0][0] + gates[0][1])
+        if any(abs(a - b) > 1e-6 for a, b in zip(found, strips)) or abs(centre - gate_x) > 1e-6:
+            raise ValueError("segment %s does not line up with the unit" % entry)
+        name = "cmff_second_%s" % entry.lower()
+        cells[entry] = unit_cell(layout, lay, name, device, strips, gate_x, height)
+    return cells
 
 
 class Routes:
@@ -294,6 +314,7 @@ def draw(layout):
     rows = read_table(UNITS)
     nets = assign_nets(rows)
     (unit, dummy), strips, gate_x, unit_w, unit_h = unit_cells(layout, lay)
+    narrow = narrow_cells(layout, lay, strips, gate_x)
     source_x, drain_x = strips[0], strips[-1]
 
     # row origins, tie rows between groups
@@ -329,7 +350,7 @@ def draw(layout):
                 place(top, dummy, x0, base[r])
                 pins.setdefault("VSS", []).append(x0 + source_x)
                 continue
-            place(top, unit, x0, base[r])
+            place(top, narrow.get(entry, unit), x0, base[r])
             drain, source = nets[(r, c)]
             pins.setdefault(drain, []).append(x0 + drain_x)
             pins.setdefault(source, []).append(x0 + source_x)
