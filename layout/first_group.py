@@ -177,7 +177,12 @@ def draw_units(block):
         sources, drains = (below, above) if turned else (above, below)
         low = (y - GATE_BUS[1], y - GATE_BUS[0])
         high = (y + UNIT_W + GATE_BUS[0], y + UNIT_W + GATE_BUS[1])
-        band = {"a": high if turned else low, "b": low if turned else high}
+        # a gate pad sits beside the extension of the strip at its end of the unit. Side a takes
+        # the drain end in the lower half of the rows and the source end in the upper half, and
+        # side b the other, so DA and DB couple alike to drains and to sources.
+        drain_end, source_end = (high, low) if turned else (low, high)
+        swap = 2 * index >= len(UNITS)
+        band = {"a": source_end if swap else drain_end, "b": drain_end if swap else source_end}
         source_edge = y if turned else y + UNIT_W
         drain_edge = y + UNIT_W if turned else y
 
@@ -191,7 +196,7 @@ def draw_units(block):
                 block.rect("Metal1", trans * box(0.46, -0.3, 0.72, 0.4))
                 continue
             side, leg = LEGS[entry]
-            gate_pad(block, trans, top=(side == "b"))
+            gate_pad(block, trans, top=(band[side] == high) != turned)
             extension(block, trans * box(-0.29, 0, 0.23, 1), source_edge, sources[leg], not turned)
             extension(block, trans * box(0.95, 0, 1.47, 1), drain_edge, drains[leg], turned)
             cut = trans * box(0.495, 0, 0.685, 1)
