@@ -8,7 +8,7 @@ CORNER ?= tt
 FLOW_HOME ?= /opt/orfs/flow
 comma := ,
 space := $(empty) $(empty)
-.PHONY: sim corners test check pytest layout picture signoff pending headroom crossings mc budget flow sweep datasheet cosim overload compliance clean
+.PHONY: sim corners test check pytest layout picture signoff pending headroom crossings mc budget flow sweep datasheet cosim overload compliance rejection clean
 
 sim: check
 	$(PYTHON) scripts/typical.py --corner $(CORNER)
@@ -87,6 +87,9 @@ overload: check
 
 compliance: check
 	signoff sim crossings/benches.toml compliance --corner $(subst $(space),$(comma),$(CORNERS)) --at hs=0,1 -j 4
+
+rejection: check layout
+	$(PYTHON) scripts/rejection_plot.py --jobs 2
 
 clean:
 	rm -rf build

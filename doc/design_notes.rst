@@ -155,6 +155,48 @@ Source-resistor term of the trim residual over budget
    (20/76.68 um, the same resistance and 2:1 ratio), which gives 0.048 %
    in the same run and costs 1 MHz of bandwidth_hs at tt.
 
+Low-weight trim segments slower than the fixed part
+   The 4, 2 and 1 LSB segments were two, four and eight 7.5 um units in
+   series, whose delay grows with the square of the string's length. On the
+   second group alone (benches/blocks/second_ac.sp, GN driven by I_B plus an
+   ac current, outputs held, tt, schematic), beta_a over beta_b stepped by
+   0.312 % from code 15 to 16 at 100 kHz and by 2.215 % at 10 MHz in the
+   low-power range, against 0.391 % for one LSB. Each of these segments is
+   now a single device at the unit's length, so it keeps the unit's delay.
+   At the scaled widths of 2.5, 1.25 and 0.63 um the segments read 3.87,
+   1.84 and 0.89 LSB in the same bench, because a narrow device carries
+   less current for its width. Widths of 2.58, 1.35 and 0.70 um bring every
+   step from code 14 to 18 to 0.388 to 0.395 % at 100 kHz and 10 MHz in both
+   ranges, within 3 deg of phase at 10 MHz. The weights bench (extracted
+   core, tt, ss_125_3v0 and ff_m40_3v6, both ranges) then gives a largest
+   segment error of 0.076 LSB (ff_m40_3v6, hs = 0) and spans of -6.26 to
+   -6.22 % and 5.78 to 5.89 %. The narrow devices sit in the middle row of
+   the unit array beside the 16 and 8 LSB units, and the eleven places that
+   the strings freed hold dummies.
+
+Gate lines of side a beside the drains
+   The extracted core turned about 1 % of the common-mode current into
+   differential current at 10 MHz, almost wholly in quadrature, and CMRR at
+   10 MHz fell from 54.8 dB on the schematic to 39.9 dB (hs = 0, rejection
+   bench, tt, code 16). Averaging the extracted capacitance of every pair of
+   mirrored nets in a copy of the netlist brought it to 51.1 dB, and
+   averaging those on DA and DB alone to 52.3 dB. In the first group's unit
+   array the gate line of each side runs at one end of every unit, and its
+   pad sits beside the end of the strip that passes it. Side a had its pads
+   at the drain end of every row and side b at the source end, so DA coupled
+   30.0 fF to N17 and 3.0 fF to S17, and DB 19.1 fF to N18 and 14.0 fF to
+   S18. The lower two rows keep that order and the upper two swap it, which
+   gives DA 24.0 fF to N17 and DB 25.7 fF to N18, with the other couplings
+   of DA and DB within 1.3 fF of each other. CMRR at 10 MHz is now 51.7 dB
+   at hs = 0 and 60.2 dB at hs = 1 (54.8 and 61.8 dB on the schematic).
+   Two smaller terms are left. The source straps of side b are longer (S4
+   548 um2 against 398 um2 for S3), because the resistor columns of side b
+   sit 21.4 um further out than a mirror of side a, and averaging the
+   source nets' capacitance moves the 10 MHz residual from 0.0022 - 0.0015j
+   to 0.0024 + 0.0001j (hs = 0). The wiring of the trim nets, on side a
+   only, adds an in-phase 0.0013, since with every mirrored capacitance
+   averaged and the trim nets' wiring left out the residual is 0.0015.
+
 Whole buffer
 ------------
 
@@ -268,6 +310,35 @@ Typical table and crossings report stopped by a sweep over both ranges
    scripts no longer read the exit status. The typical table fails unless
    every bench printed its figures in both ranges, and the crossings report
    fails when a run gave no value.
+
+CMRR above 100 kHz on the extracted core
+   The held-code CMRR of the matched part at tt with code 16 (rejection
+   bench) was, before and after the gate lines of the first group were
+   drawn symmetric:
+
+   ==========  ===================  ========  ========  ========
+   Range       Core                 100 kHz   1 MHz     10 MHz
+   ==========  ===================  ========  ========  ========
+   low power   schematic            96.2 dB   76.0 dB   54.8 dB
+   low power   extracted, before    84.9 dB   64.2 dB   39.9 dB
+   low power   extracted, after     96.7 dB   77.3 dB   51.7 dB
+   high speed  schematic            100.4 dB  84.0 dB   61.8 dB
+   high speed  extracted, before    92.9 dB   73.3 dB   51.1 dB
+   high speed  extracted, after     99.4 dB   81.9 dB   60.2 dB
+   ==========  ===================  ========  ========  ========
+
+   Both extracted rows hold the single-device trim segments. The common-mode
+   current at one output reaches 1/sqrt(2) of the input's at 5.20 MHz in the
+   low-power range and 11.38 MHz at high speed (second group's pole,
+   extracted, tt), and above it the symmetry of the two sides alone keeps it
+   out of the differential signal.
+
+Rejection sweep stopped by the trim bench's sign check
+   The first rejection run at hs = 0 failed, because the differential gain
+   turns past 90 deg within the sweep to 100 MHz and the trim bench's CMRR
+   refuses a gain with a negative real part. The rejection bench now holds
+   only the sweep's first point, at 10 kHz, to a positive real part, which
+   still fails a reversed differential path.
 
 Model and search logic
 ----------------------
