@@ -32,7 +32,10 @@ xsecond 0 GN OUTA OUTB HS VBNC2 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmff_second
 
 .control
 set num_threads=1
+
+* step of beta_a over beta_b from each code to the next, one lsb is 0.391 %
 foreach hsv 0 1
+  let count = 0
   foreach code 14 15 16 17 18
     alterparam hs = $hsv
     alterparam code = $code
@@ -40,14 +43,21 @@ foreach hsv 0 1
     op
     ac dec 1 100k 10meg
     let ratio = i(vouta)/i(voutb)
-    let k = 0
-    while k < length(ratio)
-      let f = real(frequency[k])
-      let re = real(ratio[k])
-      let im = imag(ratio[k])
-      echo "ratio $hsv $code $&f $&re $&im"
-      let k = k + 1
+    if count > 0
+      let step = 100*(ratio - {$previous}.ratio)
+      let step_pct = mag(step)
+      let step_deg = 180/pi*ph(step)
+      let point = 0
+      while point < length(step)
+        let f = real(frequency[point])
+        let magnitude = step_pct[point]
+        let phase = step_deg[point]
+        echo "hs $hsv step to code $code at $&f Hz: $&magnitude % $&phase deg"
+        let point = point + 1
+      end
     end
+    set previous = $curplot
+    let count = count + 1
   end
 end
 .endc
