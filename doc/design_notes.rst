@@ -193,9 +193,14 @@ Gate lines of side a beside the drains
    548 um2 against 398 um2 for S3), because the resistor columns of side b
    sit 21.4 um further out than a mirror of side a, and averaging the
    source nets' capacitance moves the 10 MHz residual from 0.0022 - 0.0015j
-   to 0.0024 + 0.0001j (hs = 0). The wiring of the trim nets, on side a
-   only, adds an in-phase 0.0013, since with every mirrored capacitance
-   averaged and the trim nets' wiring left out the residual is 0.0015.
+   to 0.0024 + 0.0001j (hs = 0). A wider space of 4 um between the top
+   source level (S4) and the VDD rail took S4's coupling to VDD from 6.2 to
+   3.2 fF, but moved CMRR at 10 MHz only from 51.7 to 52.2 dB at hs = 0 and
+   from 60.2 to 59.6 dB at hs = 1, so it was taken back. The wiring of the
+   trim nets, on side a only, adds an in-phase 0.0013, since with every
+   mirrored capacitance averaged and the trim nets' wiring left out the
+   residual is 0.0015. The schematic core itself leaves 0.0019 + 0.0003j at
+   10 MHz, from the trim switches and segments on XA.
 
 Whole buffer
 ------------
@@ -331,7 +336,11 @@ CMRR above 100 kHz on the extracted core
    current at one output reaches 1/sqrt(2) of the input's at 5.20 MHz in the
    low-power range and 11.38 MHz at high speed (second group's pole,
    extracted, tt), and above it the symmetry of the two sides alone keeps it
-   out of the differential signal.
+   out of the differential signal. At the other corners in the low-power
+   range the matched part gives 50.4 dB (ss_125_3v0) to 52.8 dB
+   (ff_m40_3v6) at 10 MHz. Mismatch samples 1 to 6 at tt give 47.8 dB or
+   more at 10 MHz in the low-power range (sample 6, code 15, against
+   34.3 dB with the series strings) and 51.6 dB or more at high speed.
 
 Rejection sweep stopped by the trim bench's sign check
    The first rejection run at hs = 0 failed, because the differential gain
