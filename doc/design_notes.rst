@@ -338,9 +338,9 @@ CMRR above 100 kHz on the extracted core
    extracted, tt), and above it the symmetry of the two sides alone keeps it
    out of the differential signal. At the other corners in the low-power
    range the matched part gives 50.4 dB (ss_125_3v0) to 52.8 dB
-   (ff_m40_3v6) at 10 MHz. Mismatch samples 1 to 6 at tt give 47.8 dB or
-   more at 10 MHz in the low-power range (sample 6, code 15, against
-   34.3 dB with the series strings) and 51.6 dB or more at high speed.
+   (ff_m40_3v6) at 10 MHz. Mismatch samples 1 to 6 at tt (rejection bench,
+   extracted) give 47.8 dB or more at 10 MHz in the low-power range (sample
+   6, which holds code 15) and 51.6 dB or more at high speed.
 
 Rejection sweep stopped by the trim bench's sign check
    The first rejection run at hs = 0 failed, because the differential gain
