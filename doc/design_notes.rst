@@ -189,9 +189,9 @@ Gate lines of side a beside the drains
    gives DA 24.0 fF to N17 and DB 25.7 fF to N18, with the other couplings
    of DA and DB within 1.3 fF of each other. CMRR at 10 MHz is now 51.7 dB
    at hs = 0 and 60.2 dB at hs = 1 (54.8 and 61.8 dB on the schematic).
-   Two smaller terms are left. The source straps of side b are longer (S4
-   548 um2 against 398 um2 for S3), because the resistor columns of side b
-   sit 21.4 um further out than a mirror of side a, and averaging the
+   Two smaller terms are left. The source straps of side b are larger (S4
+   548 um2 against 398 um2 for S3), because the section-4 heads of legs 4
+   and 18 sit 21.4 um further out than a mirror of side a, and averaging the
    source nets' capacitance moves the 10 MHz residual from 0.0022 - 0.0015j
    to 0.0024 + 0.0001j (hs = 0). A wider space of 4 um between the top
    source level (S4) and the VDD rail took S4's coupling to VDD from 6.2 to
