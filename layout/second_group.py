@@ -64,6 +64,8 @@ CHANNEL_PITCH = 0.8
 FIXED_SLOTS = (1.0, 4.0)
 FREE_SLOTS = (2.2, 2.8, -0.8, -1.4, 6.2, 6.8, 7.4)
 QUIET_SLOTS = (-0.2, 0.4, 1.6, 3.4, 4.6)
+# in the trim row VSS takes the slot beside the gate track and shields GN from the trim nets
+GATE_SHIELD_SLOT = 6.2
 
 # trunk offsets from the array centre
 TRUNKS = {
@@ -183,6 +185,9 @@ def row_slots(pins, swap):
     rank = list(TRUNKS)
     others.sort(key=lambda n: (rank.index(n) if n in rank else len(rank), n))
     free = list(FREE_SLOTS) + list(QUIET_SLOTS)
+    if "VSS" in others and not set(fixed) & set(pins):
+        free.remove(GATE_SHIELD_SLOT)
+        free.insert(others.index("VSS"), GATE_SHIELD_SLOT)
     if len(others) > len(free):
         raise ValueError("a row needs %d tracks, it has %d" % (len(others), len(free)))
     slots.update(zip(others, free))
