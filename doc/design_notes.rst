@@ -202,6 +202,16 @@ Gate lines of side a beside the drains
    residual is 0.0015. The schematic core itself leaves 0.0019 + 0.0003j at
    10 MHz, from the trim switches and segments on XA.
 
+Trim net beside GN in the trim row
+   In the middle row of the second group, which holds only trim segments
+   and dummies, the 2 LSB net took the free track next to the GN gate track
+   and coupled 8.9 fF to GN, so GN reached XA through that segment at every
+   code that uses it. VSS now takes that track in this row and shields GN,
+   which leaves B1 3.1 fF to GN. CMRR at 10 MHz moved from 51.7 to 52.0 dB
+   (hs = 0) and from 60.2 to 60.5 dB (hs = 1) on the matched part, and from
+   47.8 to 48.4 dB (hs = 0) on sample 6, which holds code 15 (rejection
+   bench, tt, extracted).
+
 Whole buffer
 ------------
 
@@ -318,18 +328,18 @@ Typical table and crossings report stopped by a sweep over both ranges
 
 CMRR above 100 kHz on the extracted core
    The held-code CMRR of the matched part at tt with code 16 (rejection
-   bench) was, before and after the gate lines of the first group were
-   drawn symmetric:
+   bench) was, before the gate lines of the first group were drawn
+   symmetric and after that and the GN shield in the trim row:
 
    ==========  ===================  ========  ========  ========
    Range       Core                 100 kHz   1 MHz     10 MHz
    ==========  ===================  ========  ========  ========
    low power   schematic            96.2 dB   76.0 dB   54.8 dB
    low power   extracted, before    84.9 dB   64.2 dB   39.9 dB
-   low power   extracted, after     96.7 dB   77.3 dB   51.7 dB
+   low power   extracted, after     97.1 dB   77.8 dB   52.0 dB
    high speed  schematic            100.4 dB  84.0 dB   61.8 dB
    high speed  extracted, before    92.9 dB   73.3 dB   51.1 dB
-   high speed  extracted, after     99.4 dB   81.9 dB   60.2 dB
+   high speed  extracted, after     99.5 dB   82.3 dB   60.5 dB
    ==========  ===================  ========  ========  ========
 
    Both extracted rows hold the single-device trim segments. The common-mode
@@ -337,10 +347,11 @@ CMRR above 100 kHz on the extracted core
    low-power range and 11.38 MHz at high speed (second group's pole,
    extracted, tt), and above it the symmetry of the two sides alone keeps it
    out of the differential signal. At the other corners in the low-power
-   range the matched part gives 50.4 dB (ss_125_3v0) to 52.8 dB
-   (ff_m40_3v6) at 10 MHz. Mismatch samples 1 to 6 at tt (rejection bench,
-   extracted) give 47.8 dB or more at 10 MHz in the low-power range (sample
-   6, which holds code 15) and 51.6 dB or more at high speed.
+   range the matched part gave 50.4 dB (ss_125_3v0) to 52.8 dB
+   (ff_m40_3v6) at 10 MHz before the GN shield. Mismatch samples 1 to 6 at
+   tt (rejection bench, extracted) give 48.4 dB or more at 10 MHz in the
+   low-power range (sample 6, which holds code 15) and 51.7 dB or more at
+   high speed.
 
 Rejection sweep stopped by the trim bench's sign check
    The first rejection run at hs = 0 failed, because the differential gain
