@@ -347,11 +347,12 @@ CMRR above 100 kHz on the extracted core
    low-power range and 11.38 MHz at high speed (second group's pole,
    extracted, tt), and above it the symmetry of the two sides alone keeps it
    out of the differential signal. At the other corners in the low-power
-   range the matched part gave 50.4 dB (ss_125_3v0) to 52.8 dB
-   (ff_m40_3v6) at 10 MHz before the GN shield. Mismatch samples 1 to 6 at
-   tt (rejection bench, extracted) give 48.4 dB or more at 10 MHz in the
-   low-power range (sample 6, which holds code 15) and 51.7 dB or more at
-   high speed.
+   range the matched part gives 50.7 dB (ss_125_3v0) to 53.1 dB
+   (ff_m40_3v6) at 10 MHz, and 58.7 dB (ss_125_3v0) or more at high
+   speed, where the second group's pole lies between 9.3 and 12.8 MHz.
+   Mismatch samples 1 to 6 at tt (rejection bench, extracted) give 48.4 dB
+   or more at 10 MHz in the low-power range (sample 6, which holds code 15)
+   and 51.7 dB or more at high speed.
 
 Rejection sweep stopped by the trim bench's sign check
    The first rejection run at hs = 0 failed, because the differential gain
