@@ -155,6 +155,63 @@ Source-resistor term of the trim residual over budget
    (20/76.68 um, the same resistance and 2:1 ratio), which gives 0.048 %
    in the same run and costs 1 MHz of bandwidth_hs at tt.
 
+Low-weight trim segments slower than the fixed part
+   The 4, 2 and 1 LSB segments were two, four and eight 7.5 um units in
+   series, whose delay grows with the square of the string's length. On the
+   second group alone (benches/blocks/second_ac.sp, GN driven by I_B plus an
+   ac current, outputs held, tt, schematic), beta_a over beta_b stepped by
+   0.312 % from code 15 to 16 at 100 kHz and by 2.215 % at 10 MHz in the
+   low-power range, against 0.391 % for one LSB. Each of these segments is
+   now a single device at the unit's length, so it keeps the unit's delay.
+   At the scaled widths of 2.5, 1.25 and 0.63 um the segments read 3.87,
+   1.84 and 0.89 LSB in the same bench, because a narrow device carries
+   less current for its width. Widths of 2.58, 1.35 and 0.70 um bring every
+   step from code 14 to 18 to 0.388 to 0.395 % at 100 kHz and 10 MHz in both
+   ranges, within 3 deg of phase at 10 MHz. The weights bench (extracted
+   core, tt, ss_125_3v0 and ff_m40_3v6, both ranges) then gives a largest
+   segment error of 0.076 LSB (ff_m40_3v6, hs = 0) and spans of -6.26 to
+   -6.22 % and 5.78 to 5.89 %. The narrow devices sit in the middle row of
+   the unit array beside the 16 and 8 LSB units, and the eleven places that
+   the strings freed hold dummies.
+
+Gate lines of side a beside the drains
+   The extracted core turned about 1 % of the common-mode current into
+   differential current at 10 MHz, almost wholly in quadrature, and CMRR at
+   10 MHz fell from 54.8 dB on the schematic to 39.9 dB (hs = 0, rejection
+   bench, tt, code 16). Averaging the extracted capacitance of every pair of
+   mirrored nets in a copy of the netlist brought it to 51.1 dB, and
+   averaging those on DA and DB alone to 52.3 dB. In the first group's unit
+   array the gate line of each side runs at one end of every unit, and its
+   pad sits beside the end of the strip that passes it. Side a had its pads
+   at the drain end of every row and side b at the source end, so DA coupled
+   30.0 fF to N17 and 3.0 fF to S17, and DB 19.1 fF to N18 and 14.0 fF to
+   S18. The lower two rows keep that order and the upper two swap it, which
+   gives DA 24.0 fF to N17 and DB 25.7 fF to N18, with the other couplings
+   of DA and DB within 1.3 fF of each other. CMRR at 10 MHz is now 51.7 dB
+   at hs = 0 and 60.2 dB at hs = 1 (54.8 and 61.8 dB on the schematic).
+   Two smaller terms are left. The source straps of side b are larger (S4
+   548 um2 against 398 um2 for S3), because the section-4 heads of legs 4
+   and 18 sit 21.4 um further out than a mirror of side a, and averaging the
+   source nets' capacitance moves the 10 MHz residual from 0.0022 - 0.0015j
+   to 0.0024 + 0.0001j (hs = 0). A wider space of 4 um between the top
+   source level (S4) and the VDD rail took S4's coupling to VDD from 6.2 to
+   3.2 fF, but moved CMRR at 10 MHz only from 51.7 to 52.2 dB at hs = 0 and
+   from 60.2 to 59.6 dB at hs = 1, so it was taken back. The wiring of the
+   trim nets, on side a only, adds an in-phase 0.0013, since with every
+   mirrored capacitance averaged and the trim nets' wiring left out the
+   residual is 0.0015. The schematic core itself leaves 0.0019 + 0.0003j at
+   10 MHz, from the trim switches and segments on XA.
+
+Trim net beside GN in the trim row
+   In the middle row of the second group, which holds only trim segments
+   and dummies, the 2 LSB net took the free track next to the GN gate track
+   and coupled 8.9 fF to GN, so GN reached XA through that segment at every
+   code that uses it. VSS now takes that track in this row and shields GN,
+   which leaves B1 3.1 fF to GN. CMRR at 10 MHz moved from 51.7 to 52.0 dB
+   (hs = 0) and from 60.2 to 60.5 dB (hs = 1) on the matched part, and from
+   47.8 to 48.4 dB (hs = 0) on sample 6, which holds code 15 (rejection
+   bench, tt, extracted).
+
 Whole buffer
 ------------
 
@@ -268,6 +325,41 @@ Typical table and crossings report stopped by a sweep over both ranges
    scripts no longer read the exit status. The typical table fails unless
    every bench printed its figures in both ranges, and the crossings report
    fails when a run gave no value.
+
+CMRR above 100 kHz on the extracted core
+   The held-code CMRR of the matched part at tt with code 16 (rejection
+   bench) was, before the gate lines of the first group were drawn
+   symmetric and after that and the GN shield in the trim row:
+
+   ==========  ===================  ========  ========  ========
+   Range       Core                 100 kHz   1 MHz     10 MHz
+   ==========  ===================  ========  ========  ========
+   low power   schematic            96.2 dB   76.0 dB   54.8 dB
+   low power   extracted, before    84.9 dB   64.2 dB   39.9 dB
+   low power   extracted, after     97.1 dB   77.8 dB   52.0 dB
+   high speed  schematic            100.4 dB  84.0 dB   61.8 dB
+   high speed  extracted, before    92.9 dB   73.3 dB   51.1 dB
+   high speed  extracted, after     99.5 dB   82.3 dB   60.5 dB
+   ==========  ===================  ========  ========  ========
+
+   Both extracted rows hold the single-device trim segments. The common-mode
+   current at one output reaches 1/sqrt(2) of the input's at 5.20 MHz in the
+   low-power range and 11.38 MHz at high speed (second group's pole,
+   extracted, tt), and above it the symmetry of the two sides alone keeps it
+   out of the differential signal. At the other corners in the low-power
+   range the matched part gives 50.7 dB (ss_125_3v0) to 53.1 dB
+   (ff_m40_3v6) at 10 MHz, and 58.7 dB (ss_125_3v0) or more at high
+   speed, where the second group's pole lies between 9.3 and 12.8 MHz.
+   Mismatch samples 1 to 6 at tt (rejection bench, extracted) give 48.4 dB
+   or more at 10 MHz in the low-power range (sample 6, which holds code 15)
+   and 51.7 dB or more at high speed.
+
+Rejection sweep stopped by the trim bench's sign check
+   The first rejection run at hs = 0 failed, because the differential gain
+   turns past 90 deg within the sweep to 100 MHz and the trim bench's CMRR
+   refuses a gain with a negative real part. The rejection bench now holds
+   only the sweep's first point, at 10 kHz, to a positive real part, which
+   still fails a reversed differential path.
 
 Model and search logic
 ----------------------
