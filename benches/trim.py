@@ -7,9 +7,13 @@ search response is the differential output at +20% of I_B common-mode input
 minus the one at -20%. That response falls as the code rises, so a bit is kept
 while it exceeds -1/2 LSB of the expected response.
 
-The search and the held-code runs share one ngspice run, and so one mismatch
-draw. A short run before it finds the operating point at midscale, and its
-node voltages are the nodesets of that run.
+Every operating point starts from a converged neighbour. The start run
+solves midscale at the search's conditions and at the run's own. Each search
+step is one DC sweep from midscale, through the code ramp to the trial code,
+then down and up by the common-mode step. The AC runs start from the start
+run's node voltages at the run's conditions, less the nodes that the code
+moves. Every ngspice run reads the same netlist with the same seed, so all of
+them see one mismatch draw.
 """
 
 import argparse
@@ -77,21 +81,6 @@ def set_conditions(vdd, temp, hs):
         f"alter @ehs[gain] = {hs}",
         f"option temp = {temp}",
     ])
-
-
-def held_code_runs():
-    """AC at 100 kHz with the held code, differential drive and then common-mode drive."""
-    runs = []
-    for kind, drive_a, drive_b in (("differential", 0.5, -0.5), ("common", 1, 1)):
-        runs.append(f"""alter @iina[acmag] = {drive_a}
-alter @iinb[acmag] = {drive_b}
-ac lin 1 100k 100k
-let gain = i(vsensea) - i(vsenseb)
-let gain_re = real(gain)
-let gain_im = imag(gain)
-echo "{kind} $held $&gain_re $&gain_im"
-""")
-    return "".join(runs)
 
 
 def circuit(header, netlist, top):
@@ -163,80 +152,248 @@ def nodesets(text):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, netlist, top, vdd, temp, hs, start):
-    """Alter, not alterparam and reset, moves every condition: a reset re-reads the
-    whole netlist and costs more than the operating point itself.
+RAMP_STEPS = 16
+CARRY_STEPS = 8
+# next to midscale and with every bit flipped, so it moves every node that the code moves
+PROBE_CODE = 15
+# a node that moves more than this between midscale and the probe code gets no nodeset
+CODE_NODE_VOLTS = 0.01
+FREQUENCIES = (("cmrr_db", 100e3), ("cmrr_1mhz_db", 1e6), ("cmrr_10mhz_db", 10e6))
+TOLERANCES = "option reltol=1e-6 vntol=1e-9 abstol=1e-15"
+# KLU halves the time of every solve. Without a 1e12 ohm shunt on every node it
+# cannot take a nodeset on some nodes between rppd sections, and it finds some
+# samples' start points singular.
+SOLVER = ".option klu rshunt=1e12"
 
-    Every operating point starts from the nodesets of the start point. Without
-    them each one falls back to gmin stepping, about three times slower."""
-    threshold = -0.5 * lsb_response()
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def ramped_circuit(header, netlist, top, vdd, temp, hs):
+    """The circuit with its supply, range and trim pins driven from two ramps.
+
+    Node conditions runs from 0 at the search's conditions to 1 at the run's
+    own, by the temperature where the two differ and by vset where they do not.
+    Node path first moves the code from midscale to the targets of vtarget0 to
+    vtarget4, and then steps the common-mode input down and up. The fixture's
+    own supply, range and trim drivers are left unconnected.
+    """
+    if temp == SEARCH_TEMP:
+        conditions = "v(set)"
+    else:
+        conditions = f"v(set) + (temper - {SEARCH_TEMP})/({temp:g} - {SEARCH_TEMP})"
     step = STEP * bias_current(SEARCH_HS)
-    return f"""trim search and held-code cmrr
-{circuit(header, netlist, top)}
-.include {start}
+    width = 1 / RAMP_STEPS
+    common = f"{step:.6e}*(2*u(v(path) - {1 + 1.5 * width:g}) - u(v(path) - {1 + 0.5 * width:g}))"
+    lines = [
+        f".include {header}",
+        f".include {netlist}",
+        top,
+        f".include {ROOT / 'benches' / 'fixture.spice'}",
+        "",
+        "* search (0) to own (1) conditions",
+        "vset set 0 0",
+        f"bconditions conditions 0 v = {conditions}",
+        f"bsupply vdd 0 v = {SEARCH_VDD} + ({vdd:g} - {SEARCH_VDD})*v(conditions)",
+        "bmid mid 0 v = v(vdd)/2",
+        f"brange range_drive 0 v = v(vdd)*{hs:g}*v(conditions)",
+        "rrange range_drive range 1k",
+        "",
+        "* midscale (0) to target code (1), then the common-mode step",
+        "vpath path 0 0",
+    ]
+    for bit, middle in enumerate(code_bits(MIDSCALE)):
+        lines += [
+            f"vtarget{bit} target{bit} 0 {middle}",
+            f"bbit{bit} bit{bit}_drive 0 v = v(vdd)*({middle} + (v(target{bit}) - {middle})"
+            f"*min(max(v(path), 0), 1))",
+            f"rbit{bit} bit{bit}_drive bit{bit} 1k",
+        ]
+    lines += [
+        f"bstepa 0 ina i = {common}",
+        f"bstepb 0 inb i = {common}",
+        "",
+        "iina 0 ina dc 0 ac 0",
+        "iinb 0 inb dc 0 ac 0",
+        "xpada ina pad",
+        "xpadb inb pad",
+        "vsensea loada outa 0",
+        "vsenseb loadb outb 0",
+        "xloada loada mid load",
+        "xloadb loadb mid load",
+        "xdut vdd 0 ina inb outa outb iref range bit4 bit3 bit2 bit1 bit0 loumir",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def set_targets(variable):
+    """Control lines that set the target code from a control variable."""
+    lines = [f"let code_now = {variable}"]
+    for bit in range(4, -1, -1):
+        weight = 2 ** bit
+        lines.append(f"let bit_now = floor(code_now/{weight}) - 2*floor(code_now/{2 * weight})")
+        lines.append(f"alter vtarget{bit} dc = $&bit_now")
+    return "\n".join(lines)
+
+
+def own_conditions(temp):
+    """Control lines that hold the run's own conditions."""
+    return f"option temp = {temp:g}\nalter vset dc = {1 if temp == SEARCH_TEMP else 0}"
+
+
+def start_run_deck(header, netlist, top, vdd, temp, hs):
+    """Midscale at the search's conditions, solved from nothing, and then at the run's own.
+
+    In the search's range one DC sweep solves the search's conditions and
+    carries the solution to the run's own. The range switch folds the
+    solution, so no sweep crosses it, and a run in the other range solves its
+    own conditions from nothing too."""
+    held = 1 if temp == SEARCH_TEMP else 0
+    own = ""
+    if hs != SEARCH_HS:
+        search = "dc vset 0 0 1"
+        own = f"{own_conditions(temp)}\ndc vset {held} {held} 1"
+    elif temp != SEARCH_TEMP:
+        search = f"dc temp {SEARCH_TEMP} {temp:g} {(temp - SEARCH_TEMP) / CARRY_STEPS:g}"
+    elif vdd != SEARCH_VDD:
+        search = f"dc vset 0 1 {1 / CARRY_STEPS:g}"
+    else:
+        search = "dc vset 0 0 1"
+    return f"""trim start point
+{ramped_circuit(header, netlist, top, vdd, temp, hs)}
+{SOLVER}
 
 .control
-option reltol=1e-6 vntol=1e-9 abstol=1e-15
-{set_conditions(SEARCH_VDD, SEARCH_TEMP, SEARCH_HS)}
-set code = 0
-foreach bit 16 8 4 2 1
-let trial = $code + $bit
-{set_code("trial")}
-alter iina dc = {step:.6e}
-alter iinb dc = {step:.6e}
-op
-let up = i(vsensea) - i(vsenseb)
-set up = "$&up"
-alter iina dc = {-step:.6e}
-alter iinb dc = {-step:.6e}
-op
-let down = i(vsensea) - i(vsenseb)
-let response = $up - down
-echo "step $&trial response $&response"
-if response > {threshold:.6e}
-set code = "$&trial"
-end
-end
-echo "trim_code = $code"
-
-{set_conditions(vdd, temp, hs)}
-alter iina dc = 0
-alter iinb dc = 0
-foreach held $code {MIDSCALE}
-{set_code("$held")}
-{held_code_runs()}end
+{TOLERANCES}
+set filetype=ascii
+option temp = {SEARCH_TEMP}
+{search}
+write search.raw
+{own}
+write own.raw
 .endc
 .end
 """
 
 
+def search_deck(header, netlist, top, start):
+    """The search, each step a DC sweep from midscale.
+
+    Alter, not alterparam and reset, moves every source: a reset re-reads the
+    whole netlist and costs more than a sweep."""
+    threshold = -0.5 * lsb_response()
+    width = 1 / RAMP_STEPS
+    return f"""trim search
+{ramped_circuit(header, netlist, top, SEARCH_VDD, SEARCH_TEMP, SEARCH_HS)}
+{SOLVER}
+.include {start}
+
+.control
+{TOLERANCES}
+option temp = {SEARCH_TEMP}
+set code = 0
+foreach bit 16 8 4 2 1
+let trial = $code + $bit
+{set_targets("trial")}
+dc vpath 0 {1 + 2 * width:g} {width:g}
+let last = length(v(path)) - 1
+let before = last - 1
+let up = i(vsensea)[$&last] - i(vsenseb)[$&last]
+let down = i(vsensea)[$&before] - i(vsenseb)[$&before]
+let response = up - down
+echo "step $&trial response $&response"
+if response > {threshold:.6e}
+set code = "$&trial"
+end
+destroy all
+end
+echo "trim_code = $code"
+
+set filetype=ascii
+{set_targets(str(PROBE_CODE))}
+dc vpath 0 1 {width:g}
+write probe.raw
+.endc
+.end
+"""
+
+
+def held_deck(header, netlist, top, vdd, temp, hs, codes, start):
+    """Differential and then common-mode AC drive at each held code and the run's conditions."""
+    runs = []
+    for held in codes:
+        runs.append(f"""{set_targets(str(held))}
+alter vpath dc = {0 if held == MIDSCALE else 1}
+""")
+        for kind, drive_a, drive_b in (("differential", 0.5, -0.5), ("common", 1, 1)):
+            runs.append(f"""alter @iina[acmag] = {drive_a}
+alter @iinb[acmag] = {drive_b}
+ac dec 1 {FREQUENCIES[0][1]:g} {FREQUENCIES[-1][1]:g}
+let gain = i(vsensea) - i(vsenseb)
+let index = 0
+while index < length(frequency)
+let hertz = real(frequency[index])
+let gain_re = real(gain[index])
+let gain_im = imag(gain[index])
+echo "{kind} {held} $&hertz $&gain_re $&gain_im"
+let index = index + 1
+end
+""")
+    return f"""trim held codes
+{ramped_circuit(header, netlist, top, vdd, temp, hs)}
+{SOLVER}
+.include {start}
+
+.control
+{TOLERANCES}
+{own_conditions(temp)}
+{"".join(runs)}.endc
+.end
+"""
+
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-GAIN_LINE = re.compile(rf"^(differential|common) (\d+) ({NUMBER}) ({NUMBER})$")
+GAIN_LINE = re.compile(rf"^(differential|common) (\d+) ({NUMBER}) ({NUMBER}) ({NUMBER})$")
 CODE_LINE = re.compile(r"^trim_code = (\d+)$")
+
+
+def parse_code(log):
+    codes = [int(match.group(1)) for match in map(CODE_LINE.match, map(str.strip, log.splitlines())) if match]
+    if len(codes) != 1:
+        raise ValueError(f"{len(codes)} trim codes in the ngspice output, one expected")
+    code, = codes
+    if not 0 <= code <= 31:
+        raise ValueError(f"trim code {code} out of range")
+    return code
+
+
+def parse_gains(log):
+    """Complex gains keyed by kind, held code and nominal frequency."""
+    gains = {}
+    for line in log.splitlines():
+        match = GAIN_LINE.match(line.strip())
+        if not match:
+            continue
+        kind, held, hertz, real, imag = match.groups()
+        nominal = [frequency for _, frequency in FREQUENCIES
+                   if abs(float(hertz) - frequency) <= 1e-6 * frequency]
+        if not nominal:
+            raise ValueError(f"unexpected frequency in: {line.strip()}")
+        gains[(kind, int(held), nominal[0])] = complex(float(real), float(imag))
+    return gains
 
 
 def parse(log):
     """Reads the code and the complex gains at each held code; fails on anything missing."""
-    code = None
-    gains = {}
-    for line in log.splitlines():
-        line = line.strip()
-        match = CODE_LINE.match(line)
-        if match:
-            code = int(match.group(1))
-            continue
-        match = GAIN_LINE.match(line)
-        if match:
-            kind, held, real, imag = match.groups()
-            gains[(kind, int(held))] = complex(float(real), float(imag))
-    if code is None:
-        raise ValueError("no trim code in the ngspice output")
-    if not 0 <= code <= 31:
-        raise ValueError(f"trim code {code} out of range")
+    code = parse_code(log)
+    gains = parse_gains(log)
     for held in (code, MIDSCALE):
         for kind in ("differential", "common"):
-            if (kind, held) not in gains:
-                raise ValueError(f"no {kind} gain at code {held} in the ngspice output")
+            for _, frequency in FREQUENCIES:
+                if (kind, held, frequency) not in gains:
+                    raise ValueError(f"no {kind} gain at code {held} and {frequency:g} Hz in the ngspice output")
     return code, gains
 
 
@@ -251,12 +408,80 @@ def cmrr_db(differential, common):
 
 def figures(log):
     code, gains = parse(log)
-    return {
-        "trim_code": code,
-        "cmrr_db": cmrr_db(gains[("differential", code)], gains[("common", code)]),
-        "cmrr_untrimmed_db": cmrr_db(gains[("differential", MIDSCALE)],
-                                     gains[("common", MIDSCALE)]),
-    }
+    result = {"trim_code": code}
+    for name, frequency in FREQUENCIES:
+        result[name] = cmrr_db(gains[("differential", code, frequency)], gains[("common", code, frequency)])
+    first = FREQUENCIES[0][1]
+    result["cmrr_untrimmed_db"] = cmrr_db(gains[("differential", MIDSCALE, first)],
+                                          gains[("common", MIDSCALE, first)])
+    return result
+
+
+def raw_points(text):
+    """Node voltages of every point of an ascii raw file, by node name. The sweep's own
+    vector (the first) and device-internal nodes (with a '#') are left out."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise ValueError("not an ascii raw file") from error
+    variables = []
+    for line in lines[first:first + count]:
+        fields = line.split()
+        if len(fields) != 3:
+            raise ValueError(f"unreadable raw variable: {line}")
+        variables.append((fields[1], fields[2]))
+    numbers = []
+    for line in lines[values:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            numbers.append(float(fields[-1]))
+        except ValueError as error:
+            raise ValueError(f"unreadable raw value: {line}") from error
+    if not numbers or len(numbers) % count:
+        raise ValueError(f"{len(numbers)} raw values do not make points of {count} variables")
+    points = []
+    for start in range(0, len(numbers), count):
+        point = {}
+        for (name, kind), value in zip(variables[1:], numbers[start + 1:start + count]):
+            if kind == "voltage" and name.startswith("v(") and name.endswith(")") and "#" not in name:
+                point[name[2:-1]] = value
+        points.append(point)
+    if not all(points):
+        raise ValueError("no node voltages in the raw file")
+    return points
+
+
+def nodeset_lines(point, moved=()):
+    lines = []
+    for node, value in point.items():
+        if node not in moved:
+            lines.append(f".nodeset v({node})={value:.12e}")
+    return "\n".join(lines) + "\n"
+
+
+def code_nodes(ramp):
+    """Nodes that the code moves, from a ramp between midscale and the probe code.
+
+    The trim segments' own nodes swing by hundreds of millivolts when a bit
+    flips. A nodeset that holds them at another code's values makes an
+    operating point fall back to gmin stepping, while with them left free
+    every code converges directly from the midscale nodesets."""
+    first, last = ramp[0], ramp[-1]
+    if set(first) != set(last):
+        raise ValueError("the ramp's points hold different nodes")
+    return {node for node in first if abs(first[node] - last[node]) > CODE_NODE_VOLTS}
+
+
+def read_raw(workdir, name):
+    path = workdir / name
+    if not path.exists():
+        raise RuntimeError(f"ngspice wrote no {name}")
+    return raw_points(path.read_text())
 
 
 def simulate(workdir, name, text):
@@ -279,9 +504,22 @@ def run(args):
     header = Path(args.header).resolve()
     netlist = Path(args.netlist).resolve()
     top = top_level(args.top, args.netlist)
+    conditions = (args.vdd, args.temp, args.hs)
 
-    nodeset = start_point(workdir, header, netlist, top)
-    log = simulate(workdir, "trim", deck(header, netlist, top, args.vdd, args.temp, args.hs, nodeset))
+    for name in ("search.raw", "own.raw", "probe.raw"):
+        (workdir / name).unlink(missing_ok=True)
+    simulate(workdir, "start", start_run_deck(header, netlist, top, *conditions))
+    search_start = workdir / "nodeset.spice"
+    search_start.write_text(nodeset_lines(read_raw(workdir, "search.raw")[0]))
+
+    log = simulate(workdir, "trim", search_deck(header, netlist, top, search_start))
+    code = parse_code(log)
+
+    held_start = workdir / "nodeset_held.spice"
+    moved = code_nodes(read_raw(workdir, "probe.raw"))
+    held_start.write_text(nodeset_lines(read_raw(workdir, "own.raw")[-1], moved))
+    codes = [MIDSCALE] if code == MIDSCALE else [MIDSCALE, code]
+    log += simulate(workdir, "held", held_deck(header, netlist, top, *conditions, codes, held_start))
     return figures(log)
 
 

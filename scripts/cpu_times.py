@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run time of each bench in a signoff build folder, summed over its runs.
+"""Run time of each bench in a signoff build folder, summed over its runs, and the total of them all.
 
 Each ngspice run has one thread, so its wall time from the command file to the
 last line of its log stands for its CPU time. A deck bench leaves run.log, and
@@ -36,6 +36,7 @@ def main(argv):
     print("== ngspice time per bench (seconds, summed over runs)")
     for (config, bench), seconds in sorted(totals.items()):
         print(f"{config:12s} {bench:12s} {counts[(config, bench)]:5d} runs {seconds:9.1f} s")
+    print(f"{'total':25s} {sum(counts.values()):5d} runs {sum(totals.values()):9.1f} s")
     return 0
 
 

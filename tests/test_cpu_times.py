@@ -35,6 +35,22 @@ def test_command_benches_are_counted(tmp_path):
     assert totals[("loumir", "ac")] == pytest.approx(2)
 
 
+def test_total_covers_every_bench_and_configuration(tmp_path, capsys):
+    make_run(tmp_path, "ac", "tt_hs_1", 1000, 1003)
+    make_run(tmp_path, "trim", "tt_hs_0_sample_1", 2000, 2030, log="command.log")
+    core = tmp_path / "cmff_core" / "spec" / "legs" / "tt"
+    core.mkdir(parents=True)
+    (core / "run.log.cmd").write_text("ngspice -b run.sp\n")
+    (core / "run.log").write_text("done\n")
+    os.utime(core / "run.log.cmd", (3000, 3000))
+    os.utime(core / "run.log", (3000, 3100))
+    assert cpu_times.main(["cpu_times", str(tmp_path)]) == 0
+    total = capsys.readouterr().out.splitlines()[-1].split()
+    assert total[0] == "total"
+    assert int(total[1]) == 3
+    assert float(total[3]) == pytest.approx(133, abs=0.1)
+
+
 def test_missing_command_log_fails(tmp_path):
     folder = make_run(tmp_path, "trim", "tt_hs_0_sample_1", 1000, 1012, log="command.log")
     (folder / "command.log").unlink()

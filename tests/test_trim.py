@@ -32,8 +32,32 @@ def test_search_rounds_to_the_nearest_code(tmp_path, planted, code):
 def test_held_code_cmrr_matches_the_residual(tmp_path):
     _, args = search(tmp_path, 0.6)
     result = trim.run(args)
-    assert result["cmrr_db"] == pytest.approx(20 * math.log10(256 / 0.4), abs=0.05)
+    for name in ("cmrr_db", "cmrr_1mhz_db", "cmrr_10mhz_db"):
+        assert result[name] == pytest.approx(20 * math.log10(256 / 0.4), abs=0.05)
     assert result["cmrr_untrimmed_db"] == pytest.approx(20 * math.log10(256 / 0.6), abs=0.05)
+
+
+def test_held_codes_start_at_the_run_conditions_without_the_code_nodes(tmp_path):
+    _, args = search(tmp_path, 0.6)
+    trim.run(args)
+    values = nodeset_values(tmp_path / "run" / "nodeset_held.spice")
+    assert values["vdd"] == pytest.approx(3.0)
+    assert values["range"] == pytest.approx(3.0, rel=1e-2)
+    assert "xdut.code" not in values
+    assert "bit0" not in values and "bit4" not in values
+    assert "ina" in values
+
+
+def test_code_nodes_are_those_that_move():
+    ramp = [{"a": 1.0, "b": 2.0, "c": 0.5}, {"a": 1.0, "b": 2.5, "c": 0.5 - 2 * trim.CODE_NODE_VOLTS}]
+    assert trim.code_nodes(ramp) == {"b", "c"}
+    assert trim.code_nodes(ramp[::-1]) == {"b", "c"}
+    assert trim.code_nodes([ramp[0], {"a": 1.0, "b": 2.0, "c": 0.5 + trim.CODE_NODE_VOLTS / 2}]) == set()
+
+
+def test_code_nodes_fail_on_unlike_points():
+    with pytest.raises(ValueError):
+        trim.code_nodes([{"a": 1.0}, {"b": 1.0}])
 
 
 def test_main_prints_the_figures(tmp_path, capsys):
@@ -61,25 +85,47 @@ def test_cmrr_refuses_a_reversed_differential_path():
         trim.cmrr_db(-1 + 0j, 0.01 + 0j)
 
 
-GOOD = """trim_code = 15
-differential 15 0.99 0.0
-common 15 0.004 0.0
-differential 16 0.99 0.0
-common 16 0.01 0.0
-"""
+def gain_lines(kind, code, gains):
+    return "".join(f"{kind} {code} {hertz} {gain.real} {gain.imag}\n" for hertz, gain in gains)
+
+
+GOOD = ("trim_code = 15\n"
+        + gain_lines("differential", 15, [("100000", 0.99), ("1000000", 0.98 - 0.1j), ("1e+07", 0.9 - 0.4j)])
+        + gain_lines("common", 15, [("100000", 0.0099), ("1000000", 0.0098j), ("1e+07", 0.0985 - 0.0j)])
+        + gain_lines("differential", 16, [("100000", 0.99), ("1000000", 0.98), ("1e+07", 0.9)])
+        + gain_lines("common", 16, [("100000", 0.01), ("1000000", 0.02), ("1e+07", 0.2)]))
 
 
 def test_parse_reads_a_good_log():
     code, gains = trim.parse(GOOD)
     assert code == 15
-    assert gains[("common", 16)] == 0.01 + 0j
+    assert gains[("common", 16, 100e3)] == 0.01 + 0j
+    assert gains[("common", 15, 1e6)] == 0.0098j
+
+
+def test_figures_of_each_frequency():
+    result = trim.figures(GOOD)
+    assert result["trim_code"] == 15
+    assert result["cmrr_db"] == pytest.approx(40, abs=1e-9)
+    assert result["cmrr_1mhz_db"] == pytest.approx(20 * math.log10(abs(0.98 - 0.1j) / 0.0098), abs=1e-9)
+    assert result["cmrr_10mhz_db"] == pytest.approx(20 * math.log10(abs(0.9 - 0.4j) / 0.0985), abs=1e-9)
+    assert result["cmrr_untrimmed_db"] == pytest.approx(20 * math.log10(0.99 / 0.01), abs=1e-9)
+
+
+def test_figures_refuse_a_reversed_differential_path_at_10mhz():
+    with pytest.raises(ValueError):
+        trim.figures(GOOD.replace("differential 15 1e+07 0.9 -0.4", "differential 15 1e+07 -0.9 0.4"))
 
 
 @pytest.mark.parametrize("log", [
     "",
     GOOD.replace("trim_code = 15\n", ""),
-    GOOD.replace("common 15 0.004 0.0", "common 15 0.004 garbled"),
-    GOOD.replace("differential 16 0.99 0.0\n", ""),
+    GOOD + "trim_code = 16\n",
+    GOOD.replace("common 15 100000 0.0099 0.0", "common 15 100000 0.0099 garbled"),
+    GOOD.replace("differential 16 100000 0.99 0.0\n", ""),
+    GOOD.replace("common 15 1000000 0.0 0.0098\n", ""),
+    GOOD.replace("differential 15 1e+07 0.9 -0.4\n", ""),
+    GOOD.replace("common 16 1e+07", "common 16 2e+07"),
     GOOD.replace("trim_code = 15", "trim_code = 40"),
 ])
 def test_parse_fails_on_missing_or_garbled_output(log):
@@ -125,19 +171,64 @@ def test_nodesets_fail_on_an_empty_or_garbled_start_point(text):
         trim.nodesets(text)
 
 
+def nodeset_values(path):
+    lines = path.read_text().splitlines()
+    return {line[len(".nodeset v("):line.index(")")]: float(line.split("=")[1]) for line in lines}
+
+
 def test_start_point_holds_the_search_conditions(tmp_path):
     _, args = search(tmp_path, 0.4)
     trim.run(args)
-    lines = (tmp_path / "run" / "nodeset.spice").read_text().splitlines()
-    values = {line[len(".nodeset v("):line.index(")")]: float(line.split("=")[1]) for line in lines}
+    values = nodeset_values(tmp_path / "run" / "nodeset.spice")
     assert values["vdd"] == pytest.approx(3.3)
-    assert values["hs"] == pytest.approx(0, abs=1e-9)
-    assert values["trim4"] == pytest.approx(3.3, rel=1e-3)
-    assert values["trim3"] == pytest.approx(0, abs=1e-3)
+    assert values["range"] == pytest.approx(0, abs=1e-9)
+    assert values["bit4"] == pytest.approx(3.3, rel=1e-3)
+    assert values["bit3"] == pytest.approx(0, abs=1e-3)
+    assert "v-sweep" not in values
+
+
+RAW = """Title: test
+Plotname: DC transfer characteristic
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\ti(vsupply)\tcurrent
+\t2\tv(vdd)\tvoltage
+\t3\tv(xdut.xm1#dbody)\tvoltage
+Values:
+ 0\t0.000000000000000e+00
+\t-1.0e-03
+\t3.3e+00
+\t1.0e+00
+
+ 1\t1.000000000000000e+00
+\t-2.0e-03
+\t3.0e+00
+\t1.1e+00
+"""
+
+
+def test_raw_points_keep_node_voltages_only():
+    points = trim.raw_points(RAW)
+    assert points == [{"vdd": 3.3}, {"vdd": 3.0}]
+    assert trim.nodeset_lines(points[-1]) == ".nodeset v(vdd)=3.000000000000e+00\n"
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    RAW.replace("No. Variables: 4", "No. Variables: 5"),
+    RAW.replace("\t3.0e+00", "\tthree"),
+    RAW.replace("\t2\tv(vdd)\tvoltage", "\t2\tv(vdd)"),
+    RAW.replace("\t2\tv(vdd)\tvoltage", "\t2\ti(vdd)\tcurrent"),
+])
+def test_raw_points_fail_on_a_garbled_file(text):
+    with pytest.raises(ValueError):
+        trim.raw_points(text)
 
 
 def test_run_fails_when_the_start_point_prints_nothing(tmp_path, monkeypatch):
     _, args = search(tmp_path, 0.4)
-    monkeypatch.setattr(trim, "start_deck", lambda *parts: "empty start\nr1 a 0 1\n.end\n")
+    monkeypatch.setattr(trim, "start_run_deck", lambda *parts: "empty start\nr1 a 0 1\n.end\n")
     with pytest.raises(RuntimeError):
         trim.run(args)
