@@ -49,6 +49,10 @@ ROOF = ["17", "3", "5", "18", "4", "6"]
 SWITCHES = {"a": [("5", 10.0), ("3", 20.0), ("17", 20.0)],
             "b": [("6", 10.0), ("4", 20.0), ("18", 20.0)]}
 
+# band of each track from a third section to its switches; the longer track of a matched
+# pair fills it, and the shorter one is narrowed to the same squares
+SWITCH_TRACK = 3.0
+
 # side a cascodes from the left edge inwards, as name, source leg, drain and fingers
 CASCODES = [("M52", "17", "DA", 20), ("M19", "3", "OUTA", 20), ("M54", "5", "GN", 10)]
 CASCODE_X = [-52.5, -31.5, -11.6]
@@ -392,6 +396,74 @@ def drop(block, xs, pad, level, width_cut=None):
     block.via("Metal2", "Metal3", box(x1, low, x2, high))
 
 
+def switch_places(cols):
+    """x and width of each leg's bypass switch"""
+    width = SWITCH_FINGERS * SWITCH_PITCH + 0.3
+    places = {}
+    for side in ("a", "b"):
+        edge = cols[0][0] - 2.6 if side == "a" else cols[-1][0] + cols[-1][1][0] + 2.6
+        for leg, _ in SWITCHES[side]:
+            x = edge - width if side == "a" else edge
+            places[leg] = (x, width)
+            edge = x - 2.0 if side == "a" else x + width + 2.0
+    return places
+
+
+def fourth_drop(x, size):
+    """x range of the drop from a fourth section's upper head"""
+    return (x + size[0] / 2 + 0.2, x + size[0] - 0.2)
+
+
+def third_drop(x, size):
+    """x range of the drop from a third section's lower head"""
+    return (x + 0.2, x + size[0] / 2 - 0.2)
+
+
+def switch_stretches(cols, middle, y_lower):
+    """Each leg's stretch of track from its fourth section's drop to its switch, and its width.
+
+    The current of the high-speed range runs from the switch along this stretch
+    and down the drop, in series with the switch. Both metals have the same sheet
+    resistance, so the legs of a matched pair are given the same squares: the
+    longer leg keeps the full band, and the other is narrowed. The via rows at
+    the switch, at the drop and at a third section's drop on the way keep the
+    full band, and are alike for both legs of a pair."""
+    places = switch_places(cols)
+    stretches = {}
+    fixed = {}
+    for x, size, lower, _ in cols:
+        leg, section = lower.split(":")
+        if section != "4":
+            continue
+        near, far = fourth_drop(x, size)
+        start, width = places[leg]
+        stretch = (start + width, near) if SIDE[leg] == "a" else (far, start)
+        low, _ = middle["3:" + leg]
+        pad = head(y_lower, size, top=True)
+        fixed[leg] = (low - pad[1]) / (far - near)
+        stretches[leg] = stretch
+    crossing = {leg: 0.0 for leg in stretches}
+    for x, size, _, upper in cols:
+        leg, section = upper.split(":")
+        xs = third_drop(x, size)
+        if section == "3" and stretches[leg][0] <= xs[0] and xs[1] <= stretches[leg][1]:
+            crossing[leg] = xs[1] - xs[0]
+            fixed[leg] += crossing[leg] / SWITCH_TRACK
+
+    def squares(leg, width):
+        start, end = stretches[leg]
+        return fixed[leg] + (end - start - crossing[leg]) / width
+
+    widths = {}
+    for leg in ("17", "3", "5"):
+        pair = (leg, partner(leg))
+        budget = max(squares(name, SWITCH_TRACK) for name in pair)
+        for name in pair:
+            start, end = stretches[name]
+            widths[name] = (end - start - crossing[name]) / (budget - fixed[name])
+    return {leg: (stretches[leg], widths[leg]) for leg in stretches}
+
+
 def draw_resistors(block, joint):
     cols = columns()
     half = TRUNK_W / 2
@@ -438,7 +510,7 @@ def draw_resistors(block, joint):
     base = lower_top + 1.0
     middle = {}
     for key in MIDDLE:
-        width = 3.0 if key.startswith("3") else 1.0
+        width = SWITCH_TRACK if key.startswith("3") else 1.0
         middle[key] = (base, base + width)
         base += width + 0.6
     middle_top = base + 0.9
@@ -450,29 +522,30 @@ def draw_resistors(block, joint):
         w = size[0]
         leg, section = lower.split(":")
         key = ("1:" if section == "1" else "3:") + leg
-        xs = (x + w / 2 + 0.2, x + w - 0.2)
-        drop(block, xs, head(y_lower, size, top=True), middle[key])
+        xs = fourth_drop(x, size)
+        pad = head(y_lower, size, top=True)
+        drop(block, xs, pad, middle[key])
         spans[key] += list(xs)
+        if section == "4":
+            kit.label(block.cell, "Metal2", f"T{leg}_3", (xs[0] + xs[1]) / 2, (pad[0] + pad[1]) / 2)
         leg, section = upper.split(":")
         key = ("1:" if section == "2" else "3:") + leg
-        xs = (x + 0.2, x + w / 2 - 0.2)
+        xs = third_drop(x, size)
         drop(block, xs, head(y_upper, size, top=False), middle[key])
         spans[key] += list(xs)
 
     # switches
     switch_top = middle_top - 0.9
+    places = switch_places(cols)
     for side in ("a", "b"):
-        edge = cols[0][0] - 2.6 if side == "a" else cols[-1][0] + cols[-1][1][0] + 2.6
         xs = []
         for leg, finger in SWITCHES[side]:
-            width = SWITCH_FINGERS * SWITCH_PITCH + 0.3
-            x = edge - width if side == "a" else edge
+            x, width = places[leg]
             draw_switch(block, x, switch_top, finger, switch_top - 21.43)
             low, high = middle["3:" + leg]
             block.via("Metal2", "Metal3", box(x, low, x + width, high))
             spans["3:" + leg] += [x, x + width]
             xs += [x, x + width]
-            edge = x - 2.0 if side == "a" else x + width + 2.0
         kit.tap(block.cell, "ntap1", box(min(xs) - 0.5, switch_top - 22.4, max(xs) + 0.5, switch_top - 21.4))
         kit.tap(block.cell, "ntap1", box(min(xs) - 0.5, switch_top + 1.3, max(xs) + 0.5, switch_top + 2.3))
         block.rect("NWell", box(min(xs) - 1.0, switch_top - 23.0, max(xs) + 1.0, switch_top + 2.6))
@@ -483,9 +556,19 @@ def draw_resistors(block, joint):
         block.via("Metal1", "Metal3", box(vdd - 1.5, strip[0], vdd + 1.5, strip[1]))
         block.rect("Metal3", box(vdd - 1.5, CASCODE_Y - 2.3, vdd + 1.5, strip[1]))
 
+    stretches = switch_stretches(cols, middle, y_lower)
     for key, xs in spans.items():
         low, high = middle[key]
-        block.rect("Metal3", box(min(xs), low, max(xs), high))
+        if key.startswith("1"):
+            block.rect("Metal3", box(min(xs), low, max(xs), high))
+            continue
+        (start, end), width = stretches[key.split(":")[1]]
+        inset = (SWITCH_TRACK - width) / 2
+        block.rect("Metal3", box(start, low + inset, end, high - inset))
+        block.rect("Metal3", box(min(xs), low, start, high))
+        block.rect("Metal3", box(end, low, max(xs), high))
+        for left, right in zip(xs[::2], xs[1::2]):
+            block.rect("Metal3", box(left, low, right, high))
 
     hsb = (switch_top + 0.25, switch_top + 0.7)
     block.rect("Metal1", box(-EDGE, hsb[0], EDGE - 3.0, hsb[1]))

@@ -3,11 +3,14 @@
 
 A leg's series metal is the resistance from its node label (S17, S3, S5, S18, S4, S6, on the text purpose of
 the strap metal at the resistor end) to all the source contacts of that net tied together, through the
-net's metal, vias and contacts. The mismatch is the largest difference between legs that must match: S17 with
-S3 and S18 with S4 within each side's unity mirror, and S17 with S18, S3 with S4 and S5 with S6 across sides.
+net's metal, vias and contacts. The track from a leg's fourth resistor section to its bypass switch is
+measured the same way, from its label (T17_3, T3_3, T5_3, T18_3, T4_3, T6_3, on the drop from the section's
+head) to the switch's drain contacts. The mismatch is the largest difference between legs that must match:
+S17 with S3 and S18 with S4 within each side's unity mirror, and S17 with S18, S3 with S4 and S5 with S6
+across sides, and the same three pairs of switch tracks.
 
-The source contacts are the Cont shapes of the label's net that sit over Activ, so the contact resistance is
-included. The network comes from klayout.pex (RNetExtractor with square counting), which is exact for straight
+The contacts at the far end are the Cont shapes of the label's net that sit over Activ, so the contact
+resistance is included. The network comes from klayout.pex (RNetExtractor with square counting), which is exact for straight
 straps with ports across their width. It assumes uniform current across every rectangle, so it leaves out the
 crowding at bends and T-junctions and the spreading from a narrow label or via into a wide strap. The values
 are typical at 27 C and are applied to the drawn widths, without the kit's line width deltas.
@@ -21,8 +24,9 @@ import klayout.pex as pex
 
 from rules import LAYERS, LayoutError, arguments, load_top, netlist_nets, region
 
-LEGS = ["S17", "S3", "S5", "S18", "S4", "S6"]
-MATCHED = [("S17", "S3"), ("S18", "S4"), ("S17", "S18"), ("S3", "S4"), ("S5", "S6")]
+LEGS = ["S17", "S3", "S5", "S18", "S4", "S6", "T17_3", "T3_3", "T5_3", "T18_3", "T4_3", "T6_3"]
+MATCHED = [("S17", "S3"), ("S18", "S4"), ("S17", "S18"), ("S3", "S4"), ("S5", "S6"),
+           ("T17_3", "T18_3"), ("T3_3", "T4_3"), ("T5_3", "T6_3")]
 TEXT_DATATYPE = 25
 
 # typical sheet resistance in Ohm per square, SG13G2 Process Specification Rev. 1.2, section 2.13

@@ -83,6 +83,24 @@ def test_unequal_mirror_legs_in_either_order(tmp_path, capsys, longer):
     assert found["leg_mismatch_ohm"] == pytest.approx(0.110 * 20 / WIDTH, rel=1e-3)
 
 
+@pytest.mark.parametrize("longer", ["T3_3", "T4_3"])
+def test_unequal_switch_tracks_in_either_order(tmp_path, capsys, longer):
+    lengths = equal_legs()
+    lengths[longer] = 130.0
+    status, found = figures(capsys, write_gds(tmp_path / "tracks.gds", lengths))
+    assert status == 0
+    assert found[f"leg_ohm_{longer}"] > found["leg_ohm_S3"]
+    assert found["leg_mismatch_ohm"] == pytest.approx(0.110 * 30 / WIDTH, rel=1e-3)
+
+
+def test_switch_tracks_pair_across_sides_only():
+    values = dict.fromkeys(leg_metal.LEGS, 1.0)
+    values["T17_3"] = values["T18_3"] = 1.4
+    assert leg_metal.mismatch(values) == pytest.approx(0)
+    values["T5_3"] = 0.8
+    assert leg_metal.mismatch(values) == pytest.approx(0.2)
+
+
 @pytest.mark.parametrize("first, second", [(1.0, 1.3), (1.3, 1.0)])
 def test_mismatch_picks_the_worst_pair(first, second):
     values = dict.fromkeys(leg_metal.LEGS, 1.0)
@@ -91,8 +109,9 @@ def test_mismatch_picks_the_worst_pair(first, second):
     assert leg_metal.mismatch(values) == pytest.approx(0.3)
 
 
-def test_missing_label_fails(tmp_path, capsys):
-    status, found = figures(capsys, write_gds(tmp_path / "no_s6.gds", equal_legs(), skip={"S6"}))
+@pytest.mark.parametrize("missing", ["S6", "T18_3"])
+def test_missing_label_fails(tmp_path, capsys, missing):
+    status, found = figures(capsys, write_gds(tmp_path / "no_label.gds", equal_legs(), skip={missing}))
     assert status != 0
     assert found == {}
 
@@ -129,10 +148,13 @@ def test_command_line(tmp_path):
 
 
 def test_every_leg_must_be_a_net_of_the_netlist():
-    nets = {"xfirst_s17", "xfirst_s3", "xfirst_s5", "xfirst_s18", "xfirst_s4", "xfirst_s6", "vdd"}
+    nets = {"xfirst_s17", "xfirst_s3", "xfirst_s5", "xfirst_s18", "xfirst_s4", "xfirst_s6", "vdd",
+            "xfirst_t17_3", "xfirst_t3_3", "xfirst_t5_3", "xfirst_t18_3", "xfirst_t4_3", "xfirst_t6_3"}
     leg_metal.check_legs(nets)
     with pytest.raises(leg_metal.LayoutError):
         leg_metal.check_legs(nets - {"xfirst_s4"})
+    with pytest.raises(leg_metal.LayoutError):
+        leg_metal.check_legs(nets - {"xfirst_t6_3"})
     with pytest.raises(leg_metal.LayoutError):
         leg_metal.check_legs((nets - {"xfirst_s3"}) | {"xfirst_s33"})
 
@@ -140,10 +162,10 @@ def test_every_leg_must_be_a_net_of_the_netlist():
 def test_netlist_without_a_leg_fails(tmp_path, capsys):
     gds = write_gds(tmp_path / "legs.gds", equal_legs())
     netlist = tmp_path / "core.spice"
-    netlist.write_text(".subckt core S17 S3 S5 S18 S4 S6\n.ends\n")
+    netlist.write_text(".subckt core S17 S3 S5 S18 S4 S6 T17_3 T3_3 T5_3 T18_3 T4_3 T6_3\n.ends\n")
     status, found = figures(capsys, gds, "--netlist", netlist)
     assert status == 0
-    netlist.write_text(".subckt core S17 S3 S5 S18 S4\n.ends\n")
+    netlist.write_text(".subckt core S17 S3 S5 S18 S4 S6 T17_3 T3_3 T5_3 T18_3 T4_3\n.ends\n")
     status, found = figures(capsys, gds, "--netlist", netlist)
     assert status != 0
     assert found == {}
