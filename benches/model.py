@@ -55,23 +55,25 @@ def range_lines(vdd, hs):
 
 # block decks
 
-def block_preamble(title, header, netlist, names):
+def block_preamble(title, header, netlist, names, solver=""):
     """Title, models, cells and the bias generator of a block deck."""
     return f"""{title}
 .include {header}
 .include {netlist}
 {blocks(netlist, names)}
 .include {FIXTURE}
+{solver}
 
 vsupply vdd 0 {{vdd}}
 xbias vdd 0 iref hs vbn vbnc vbp hsb biasgen
 """
 
 
-def core_operating_deck(header, netlist, vdd, hs, start):
+def core_operating_deck(header, netlist, vdd, hs, start, probe):
     """Diode node voltages with the nominal i_b, where the input stages are held, and
-    the node voltages that start the core block's operating points."""
-    return block_preamble("core operating point", header, netlist, ("biasgen", "cmff_bias")) + f"""
+    the node voltages that start the core block's operating points, at midscale and
+    then at the probe code, which tell the nodes that the code moves."""
+    return block_preamble("core operating point", header, netlist, ("biasgen", "cmff_bias"), trim.SOLVER) + f"""
 xcorebias vdd 0 da db hs hsb vbn vbnc vnw vbpca vbpcb vbnc2 cmff_bias
 isinka da 0 {trim.bias_current(hs):.6e}
 isinkb db 0 {trim.bias_current(hs):.6e}
@@ -93,6 +95,9 @@ print all > {start}
 ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
 let diode_impedance = real(v(da))
 echo "load $&diode_impedance"
+{trim.set_code(str(trim.PROBE_CODE))}
+op
+print all > {probe}
 .endc
 .end
 """
@@ -180,7 +185,7 @@ let supply_re = real(supply)
 let supply_im = imag(supply)
 echo "side {side} {code} $&outa_re $&outa_im $&outb_re $&outb_im $&supply_re $&supply_im"
 """)
-    return block_preamble("core block", header, netlist, ("biasgen", "cmff_bias")) + f"""
+    return block_preamble("core block", header, netlist, ("biasgen", "cmff_bias"), trim.SOLVER) + f"""
 xcorebias vdd 0 da db hs hsb vbn vbnc vnw vbpca vbpcb vbnc2 cmff_bias
 isinka da 0 {sink_a:.9e}
 isinkb db 0 {sink_b:.9e}
@@ -355,11 +360,30 @@ def card_text(ranges):
 
 # transistors over the codes
 
+def sweep_start_deck(header, netlist, top, vdd, temp, hs):
+    """Midscale at the run's conditions, solved from nothing, then a code ramp to the probe code."""
+    return f"""whole buffer start point
+{trim.ramped_circuit(header, netlist, top, vdd, temp, hs)}
+{trim.SOLVER}
+
+.control
+{TOLERANCES}
+set filetype=ascii
+{trim.own_conditions(temp)}
+{trim.set_targets(str(trim.PROBE_CODE))}
+dc vpath 0 1 {1 / trim.RAMP_STEPS:g}
+write start.raw
+.endc
+.end
+"""
+
+
 def sweep_deck(header, netlist, top, vdd, temp, hs, start):
-    """Each ac analysis finds its own operating point, from the nodesets of the start point."""
+    """Each ac analysis finds its own operating point, from the midscale nodesets less the nodes that the code moves."""
     runs = []
     for code in CODES:
-        runs.append(f"""{trim.set_code(str(code))}
+        runs.append(f"""{trim.set_targets(str(code))}
+alter vpath dc = {0 if code == trim.MIDSCALE else 1}
 alter @iina[acmag] = 0.5
 alter @iinb[acmag] = -0.5
 ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
@@ -376,12 +400,13 @@ let gain_im = imag(gain)
 echo "transistors common {code} $&gain_re $&gain_im"
 """)
     return f"""whole buffer over the trim codes
-{trim.circuit(header, netlist, top)}
+{trim.ramped_circuit(header, netlist, top, vdd, temp, hs)}
+{trim.SOLVER}
 .include {start}
 
 .control
 {TOLERANCES}
-{trim.set_conditions(vdd, temp, hs)}
+{trim.own_conditions(temp)}
 {"".join(runs)}.endc
 .end
 """
@@ -448,18 +473,32 @@ def simulate_model(workdir, card, hs):
     return result.stdout
 
 
+def printed_voltages(text):
+    """Node voltages from print all lines; names with a '#' are left out."""
+    return {line[len(".nodeset v("):line.index(")=")]: float(line.split(")=")[1])
+            for line in trim.nodesets(text).splitlines()}
+
+
 def block_card(workdir, header, netlist, vdd, hs):
     start = workdir / f"core_start_{hs}.txt"
+    probe = workdir / f"core_probe_{hs}.txt"
     start.unlink(missing_ok=True)
-    log = trim.simulate(workdir, f"core_operating_{hs}", core_operating_deck(header, netlist, vdd, hs, start.name))
+    probe.unlink(missing_ok=True)
+    log = trim.simulate(workdir, f"core_operating_{hs}",
+                        core_operating_deck(header, netlist, vdd, hs, start.name, probe.name))
     diode_a, diode_b = one_line(log, "diode", 2)
     diode_impedance, = one_line(log, "load", 1)
     if diode_impedance <= 0:
         raise ValueError(f"diode impedance {diode_impedance:g} Ohm is not positive")
-    if not start.exists():
+    if not start.exists() or not probe.exists():
         raise RuntimeError("the core's operating point run printed no node voltages")
+    # the midscale print also holds the diode vectors of the let lines, which are not nodes
+    midscale = printed_voltages(start.read_text())
+    probed = printed_voltages(probe.read_text())
+    midscale = {node: value for node, value in midscale.items() if node in probed}
+    moved = trim.code_nodes([midscale, probed])
     nodeset = workdir / f"core_nodeset_{hs}.spice"
-    nodeset.write_text(trim.nodesets(start.read_text()))
+    nodeset.write_text(trim.nodeset_lines(midscale, moved))
     log = trim.simulate(workdir, f"input_{hs}", input_deck(header, netlist, vdd, hs, diode_a, diode_b,
                                                                  diode_impedance))
     inputs = read_input(log)
@@ -483,7 +522,11 @@ def run(args):
     card.write_text(card_text(ranges))
     model = read_gains(simulate_model(workdir, card, args.hs), "model")
 
-    nodeset = trim.start_point(workdir, header, netlist, top, args.vdd, args.temp, args.hs)
+    (workdir / "start.raw").unlink(missing_ok=True)
+    trim.simulate(workdir, "start", sweep_start_deck(header, netlist, top, args.vdd, args.temp, args.hs))
+    ramp = trim.read_raw(workdir, "start.raw")
+    nodeset = workdir / "nodeset.spice"
+    nodeset.write_text(trim.nodeset_lines(ramp[0], trim.code_nodes(ramp)))
     log = trim.simulate(workdir, "sweep", sweep_deck(header, netlist, top, args.vdd, args.temp,
                                                      args.hs, nodeset))
     transistors = read_gains(log, "transistors")

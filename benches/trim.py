@@ -333,7 +333,7 @@ alter @iinb[acmag] = {drive_b}
 ac dec 1 {FREQUENCIES[0][1]:g} {FREQUENCIES[-1][1]:g}
 let gain = i(vsensea) - i(vsenseb)
 let index = 0
-while index < length(frequency)
+while index lt length(frequency)
 let hertz = real(frequency[index])
 let gain_re = real(gain[index])
 let gain_im = imag(gain[index])

@@ -155,6 +155,22 @@ Source-resistor term of the trim residual over budget
    (20/76.68 um, the same resistance and 2:1 ratio), which gives 0.048 %
    in the same run and costs 1 MHz of bandwidth_hs at tt.
 
+Bypass-switch tracks of matched legs of unequal length
+   The Metal3 tracks from each leg's fourth section to its bypass switch
+   were all 3 um wide, but the fourth sections sit at different distances
+   from the switches on either side, and their current is in series with
+   the 30 to 60 Ohm switches in the high-speed range. Measured from the
+   fourth section's drop to the switch's drain contacts (legs, extracted
+   core), T17_3 and T18_3 had 3.33 and 2.42 Ohm, T3_3 and T4_3 1.88 and
+   1.01 Ohm, and T5_3 and T6_3 7.77 and 7.77 Ohm, a worst difference of
+   0.91 Ohm. The stretch from the switch to the drop, with the drop down to
+   the section's head, now has the same squares for both legs of a pair:
+   the longer leg keeps 3 um, the other is narrowed (T18_3 1.94 um, T4_3
+   0.84 um, T6_3 2.98 um), and the via rows keep the full band. The same
+   bench then gives 3.33 and 3.19, 1.88 and 1.86, and 7.77 and 7.78 Ohm, and
+   its figure leg_mismatch_ohm, which now covers these tracks, stays at
+   0.197 Ohm from the source straps.
+
 Whole buffer
 ------------
 
@@ -268,6 +284,103 @@ Typical table and crossings report stopped by a sweep over both ranges
    scripts no longer read the exit status. The typical table fails unless
    every bench printed its figures in both ranges, and the crossings report
    fails when a run gave no value.
+
+Trim bench of 21 to 75 s a run
+   The clean-clone CI run spent 20,881 s of ngspice time on the trim
+   bench's 300 runs. One run alone (trim, tt, hs = 0, sample 1, extracted
+   core) took 21.3 s: 4.6 s for the start point and 16.7 s for the search
+   run, where three of the ten operating points (codes 20 and 18) fell back
+   to dynamic gmin stepping at 3.4 to 4.6 s each, against 0.3 s for the
+   others. At the other corners each held-code operating point also started
+   from the 27 C nodesets and fell back, and a run took 23 to 75 s (three
+   runs at once). Every operating point now starts from a converged
+   neighbour. Each search step is one DC sweep from midscale, where the
+   nodesets hold, through a ramp of the trim pins to the trial code and
+   then the common-mode step, with both inputs fed from one swept source.
+   The start run solves the run's own conditions too, and the AC runs start
+   from there. KLU solves every matrix in half the time. The codes and the
+   100 kHz figures of samples 1 to 30 at tt, hs = 0, and at ff_125_3v6,
+   hs = 1, equal those of the design's 200-sample table within 0.005 dB
+   (trim, extracted core), and samples 6, 15 and 16 at tt (hs = 1),
+   ss_125_3v0 and ff_m40_3v6 (both ranges) equal the old bench's within
+   0.0002 dB.
+
+   ============  =====  ==================  ==================
+   corner        hs     before              after
+   ============  =====  ==================  ==================
+   tt            0      21.3 s (alone)      9.9 s, at most 12.2 s
+   tt            1      53 to 72 s          16.2 s, at most 23.6 s
+   ss_125_3v0    0      23 to 60 s          12.6 s
+   ss_125_3v0    1      32 to 62 s          13.2 to 14.4 s
+   ff_m40_3v6    0      52 to 75 s          9.6 to 11.2 s
+   ff_m40_3v6    1      39 to 72 s          13.4 to 14.4 s
+   ff_125_3v6    0                          9.8 s, at most 11.5 s
+   ff_125_3v6    1                          12.7 s, at most 21.5 s
+   ============  =====  ==================  ==================
+
+   Times are one run's ngspice time, with three runs at once on a shared
+   machine unless marked alone, and the "after" columns at tt and
+   ff_125_3v6 are the mean and the longest of 30 samples. The mean of the
+   120 runs is 12.2 s.
+
+Code ramp of eight steps fell back to gmin stepping
+   With the trim pins ramped in eight steps, four of the five search steps
+   of sample 6 (trim, tt, hs = 0), those that turn the top bit off and the
+   lower bits on, fell back to gmin stepping inside the sweep and took
+   13.6 s. Sixteen steps need no fallback (3.0 s for the search run), and
+   thirty-two took 4.1 s.
+
+KLU refused nodesets between rppd sections
+   With KLU, every sweep of the search stopped at its first point because
+   KLU cannot add the matrix entry that a nodeset needs on some nodes
+   between rppd sections of the bias cell (T29_1, T37A_1 and others). KLU
+   also found the start point of sample 16 (tt, hs = 0) singular, and gmin,
+   true gmin and source stepping all failed. A 1e12 Ohm shunt on every node
+   (option rshunt), as the weights and headroom decks have, cures both, and
+   the 1 MHz figure of sample 1 moved by 0.0003 dB.
+
+Range switch folds the operating point
+   A DC sweep of the range pin from the low-power to the high-speed range
+   fell back to gmin stepping twice in every run in the high-speed range,
+   with 16, 32 or 64 steps and with itl2 at 200 or 500. The HS inverter and
+   the range switches make the solution jump, so no sweep crosses them. A
+   run in the high-speed range solves its own conditions from nothing, as
+   the start point does, and a run in the low-power range carries the start
+   point to its temperature and supply in eight steps.
+
+Held-code operating points at another code fell back to gmin stepping
+   From the midscale nodesets at the run's conditions, the AC operating
+   point at a held code of 15 or 17 fell back to gmin stepping in every
+   sample tried (tt hs = 1 samples 15 and 16, ff_m40_3v6 hs = 0 sample 6).
+   The trim segments' own nodes swing by up to 0.7 V when a bit flips, and
+   the nodeset held them at midscale. Nodes that move by more than 10 mV
+   between midscale and code 15, which flips every bit, now get no nodeset,
+   and those operating points converge directly with the same gains to six
+   digits. The same rule lets every code of the model bench's sweep and of
+   its core block converge from one set of nodesets.
+
+One search serves both ranges only in one run
+   The search runs at 27 C, 3.3 V and hs = 0 for both ranges of a corner
+   and sample, so a run in each range repeats it. A run's figures are
+   judged under the range of that run, and the rows cmrr, cmrr_untrimmed
+   and cmrr_own_code ask for trim.cmrr_db and trim.cmrr_untrimmed_db in
+   both ranges, so an hs = 0 run cannot print the high-speed figures in
+   their place. Runs in separate folders, at once, cannot share a search
+   without one waiting for the other. Both runs keep their own search.
+
+Model bench of 450 s a run
+   The clean-clone CI run spent 4,500 s of ngspice time on the model
+   bench's 10 runs. The sweep's 64 operating points all started from the
+   midscale nodesets, and those at codes far from midscale fell back to
+   gmin stepping, as did the core block's at its segment codes. Both now
+   leave out the nodes that the code moves, the whole buffer's start point
+   takes the trim bench's ramp, and the core block decks use KLU with the
+   shunt. model_agreement reads 0.035613 % against 0.035614 % before (model,
+   tt, hs = 0, extracted core), and 0.041426 % at ss_125_3v0, hs = 0. A run
+   takes 94 s (tt, hs = 0) and 91 s (ss_125_3v0, hs = 0), two at once,
+   against 310 s before (tt, hs = 0, three at once). Of that, 21 s go to
+   the block runs, 23 s to the real-number model's own run in Icarus, 4 s
+   to the start point and 46 s to the sweep.
 
 Model and search logic
 ----------------------
