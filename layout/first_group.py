@@ -49,8 +49,8 @@ ROOF = ["17", "3", "5", "18", "4", "6"]
 SWITCHES = {"a": [("5", 10.0), ("3", 20.0), ("17", 20.0)],
             "b": [("6", 10.0), ("4", 20.0), ("18", 20.0)]}
 
-# band of each track from a third section to its switches; the longer track of a matched
-# pair fills it, and the shorter one is narrowed to the same squares
+# band of the tracks from the T*_3 nodes to the bypass switches; the longer track of a
+# matched pair fills it, and the shorter one is narrowed to the same squares
 SWITCH_TRACK = 3.0
 
 # side a cascodes from the left edge inwards, as name, source leg, drain and fingers
@@ -409,13 +409,13 @@ def switch_places(cols):
     return places
 
 
-def fourth_drop(x, size):
-    """x range of the drop from a fourth section's upper head"""
+def lower_drop(x, size):
+    """x range of the drop from a lower-row resistor's upper head"""
     return (x + size[0] / 2 + 0.2, x + size[0] - 0.2)
 
 
-def third_drop(x, size):
-    """x range of the drop from a third section's lower head"""
+def upper_drop(x, size):
+    """x range of the drop from an upper-row resistor's lower head"""
     return (x + 0.2, x + size[0] / 2 - 0.2)
 
 
@@ -435,7 +435,7 @@ def switch_stretches(cols, middle, y_lower):
         leg, section = lower.split(":")
         if section != "4":
             continue
-        near, far = fourth_drop(x, size)
+        near, far = lower_drop(x, size)
         start, width = places[leg]
         stretch = (start + width, near) if SIDE[leg] == "a" else (far, start)
         low, _ = middle["3:" + leg]
@@ -445,7 +445,7 @@ def switch_stretches(cols, middle, y_lower):
     crossing = {leg: 0.0 for leg in stretches}
     for x, size, _, upper in cols:
         leg, section = upper.split(":")
-        xs = third_drop(x, size)
+        xs = upper_drop(x, size)
         if section == "3" and stretches[leg][0] <= xs[0] and xs[1] <= stretches[leg][1]:
             crossing[leg] = xs[1] - xs[0]
             fixed[leg] += crossing[leg] / SWITCH_TRACK
@@ -522,7 +522,7 @@ def draw_resistors(block, joint):
         w = size[0]
         leg, section = lower.split(":")
         key = ("1:" if section == "1" else "3:") + leg
-        xs = fourth_drop(x, size)
+        xs = lower_drop(x, size)
         pad = head(y_lower, size, top=True)
         drop(block, xs, pad, middle[key])
         spans[key] += list(xs)
@@ -530,7 +530,7 @@ def draw_resistors(block, joint):
             kit.label(block.cell, "Metal2", f"T{leg}_3", (xs[0] + xs[1]) / 2, (pad[0] + pad[1]) / 2)
         leg, section = upper.split(":")
         key = ("1:" if section == "2" else "3:") + leg
-        xs = third_drop(x, size)
+        xs = upper_drop(x, size)
         drop(block, xs, head(y_upper, size, top=False), middle[key])
         spans[key] += list(xs)
 
