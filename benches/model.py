@@ -378,10 +378,12 @@ write start.raw
 """
 
 
-def sweep_deck(header, netlist, top, vdd, temp, hs, start):
-    """Each ac analysis finds its own operating point, from the midscale nodesets less the nodes that the code moves."""
+def sweep_deck(header, netlist, top, vdd, temp, hs, start, codes, ramp_to=None):
+    """Each ac analysis finds its own operating point, from the nodesets in start.
+
+    With a code in ramp_to, a DC sweep of path last moves midscale to that code."""
     runs = []
-    for code in CODES:
+    for code in codes:
         runs.append(f"""{trim.set_targets(str(code))}
 alter vpath dc = {0 if code == trim.MIDSCALE else 1}
 alter @iina[acmag] = 0.5
@@ -399,6 +401,13 @@ let gain_re = real(gain)
 let gain_im = imag(gain)
 echo "transistors common {code} $&gain_re $&gain_im"
 """)
+    ramp = ""
+    if ramp_to is not None:
+        ramp = f"""set filetype=ascii
+{trim.set_targets(str(ramp_to))}
+dc vpath 0 1 {1 / trim.RAMP_STEPS:g}
+write first_bit.raw
+"""
     return f"""whole buffer over the trim codes
 {trim.ramped_circuit(header, netlist, top, vdd, temp, hs)}
 {trim.SOLVER}
@@ -407,7 +416,7 @@ echo "transistors common {code} $&gain_re $&gain_im"
 .control
 {TOLERANCES}
 {trim.own_conditions(temp)}
-{"".join(runs)}.endc
+{"".join(runs)}{ramp}.endc
 .end
 """
 
@@ -522,13 +531,23 @@ def run(args):
     card.write_text(card_text(ranges))
     model = read_gains(simulate_model(workdir, card, args.hs), "model")
 
-    (workdir / "start.raw").unlink(missing_ok=True)
+    # At some corners an odd code's operating point falls back to gmin stepping unless the
+    # nodes of the first bit's segment start where that bit is on, so odd and even codes
+    # run apart, the odd ones from a ramp of the first bit.
+    for name in ("start.raw", "first_bit.raw"):
+        (workdir / name).unlink(missing_ok=True)
     trim.simulate(workdir, "start", sweep_start_deck(header, netlist, top, args.vdd, args.temp, args.hs))
     ramp = trim.read_raw(workdir, "start.raw")
-    nodeset = workdir / "nodeset.spice"
-    nodeset.write_text(trim.nodeset_lines(ramp[0], trim.code_nodes(ramp)))
-    log = trim.simulate(workdir, "sweep", sweep_deck(header, netlist, top, args.vdd, args.temp,
-                                                     args.hs, nodeset))
+    moved = trim.code_nodes(ramp)
+    even = workdir / "nodeset_even.spice"
+    even.write_text(trim.nodeset_lines(ramp[0], moved))
+    conditions = (args.vdd, args.temp, args.hs)
+    log = trim.simulate(workdir, "sweep_even",
+                        sweep_deck(header, netlist, top, *conditions, even, CODES[::2], trim.MIDSCALE + 1))
+    first_bit = trim.read_raw(workdir, "first_bit.raw")
+    odd = workdir / "nodeset_odd.spice"
+    odd.write_text(trim.nodeset_lines(first_bit[-1], moved - trim.code_nodes(first_bit)))
+    log += trim.simulate(workdir, "sweep_odd", sweep_deck(header, netlist, top, *conditions, odd, CODES[1::2]))
     transistors = read_gains(log, "transistors")
 
     errors = cm_errors(model, transistors)

@@ -356,8 +356,7 @@ Held-code operating points at another code fell back to gmin stepping
    the nodeset held them at midscale. Nodes that move by more than 10 mV
    between midscale and code 15, which flips every bit, now get no nodeset,
    and those operating points converge directly with the same gains to six
-   digits. The same rule lets every code of the model bench's sweep and of
-   its core block converge from one set of nodesets.
+   digits. The model bench's sweep and core block use the same rule.
 
 One search serves both ranges only in one run
    The search runs at 27 C, 3.3 V and hs = 0 for both ranges of a corner
@@ -375,12 +374,25 @@ Model bench of 450 s a run
    gmin stepping, as did the core block's at its segment codes. Both now
    leave out the nodes that the code moves, the whole buffer's start point
    takes the trim bench's ramp, and the core block decks use KLU with the
-   shunt. model_agreement reads 0.035613 % against 0.035614 % before (model,
-   tt, hs = 0, extracted core), and 0.041426 % at ss_125_3v0, hs = 0. A run
-   takes 94 s (tt, hs = 0) and 91 s (ss_125_3v0, hs = 0), two at once,
-   against 310 s before (tt, hs = 0, three at once). Of that, 21 s go to
-   the block runs, 23 s to the real-number model's own run in Icarus, 4 s
-   to the start point and 46 s to the sweep.
+   shunt. A run took 310 s before (model, tt, hs = 0, extracted core, three
+   runs at once) and takes 77 to 81 s now (tt, ss_125_3v0 and ff_m40_3v6
+   at hs = 0, three at once, and tt and ss_125_3v0 at hs = 1, two at
+   once). Of that, about 21 s go to the
+   block runs, 23 s to the real-number model's own run in Icarus, 4 s to
+   the start point and 30 s to the sweep. model_agreement reads 0.035613 %
+   against 0.035614 % before at tt, hs = 0, and 0.041426 % against
+   0.041370 % at ss_125_3v0, hs = 0.
+
+Odd codes of the model sweep fell back to gmin stepping at ss_125_3v0
+   With every segment's nodes left free, the sweep at ss_125_3v0, hs = 1,
+   fell back to gmin stepping at all 16 odd codes, twice each, and took
+   144 s. With the first bit's segment at its on-state voltages the odd
+   codes converge directly and the even ones fall back. The sweep now runs
+   the even codes first, ends that run with a ramp from midscale to code 17,
+   and runs the odd codes from that point, with the nodes that only the
+   other bits move still left free. Neither run falls back at tt or
+   ss_125_3v0 in the high-speed range (model, extracted core), and the
+   sweep takes 30 s.
 
 Model and search logic
 ----------------------
