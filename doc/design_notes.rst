@@ -292,9 +292,9 @@ Trim bench of 21 to 75 s a run
    run, where three of the ten operating points (codes 20 and 18) fell back
    to dynamic gmin stepping at 3.4 to 4.6 s each, against 0.3 s for the
    others. At the other corners each held-code operating point also started
-   from the 27 C nodesets and fell back, and a run took 23 to 75 s (three
-   runs at once). Every operating point now starts from a converged
-   neighbour. Each search step is one DC sweep from midscale, where the
+   from the 27 C nodesets and fell back. Every operating point now starts
+   from a converged neighbour. Each search step is one DC sweep from
+   midscale, where the
    nodesets hold, through a ramp of the trim pins to the trial code and
    then the common-mode step, with both inputs fed from one swept source.
    The start run solves the run's own conditions too, and the AC runs start
@@ -305,23 +305,21 @@ Trim bench of 21 to 75 s a run
    ss_125_3v0 and ff_m40_3v6 (both ranges) equal the old bench's within
    0.0002 dB.
 
-   ============  =====  ==================  ==================
-   corner        hs     before              after
-   ============  =====  ==================  ==================
-   tt            0      21.3 s (alone)      9.9 s, at most 12.2 s
-   tt            1      53 to 72 s          16.2 s, at most 23.6 s
-   ss_125_3v0    0      23 to 60 s          12.6 s
-   ss_125_3v0    1      32 to 62 s          13.2 to 14.4 s
-   ff_m40_3v6    0      52 to 75 s          9.6 to 11.2 s
-   ff_m40_3v6    1      39 to 72 s          13.4 to 14.4 s
-   ff_125_3v6    0                          9.8 s, at most 11.5 s
-   ff_125_3v6    1                          12.7 s, at most 21.5 s
-   ============  =====  ==================  ==================
+   ============  ==  ==============  =============  ======================
+   corner        hs  before, alone   after, alone   after, three at once
+   ============  ==  ==============  =============  ======================
+   tt            0   21.3 s          8.0 s          9.9 s, at most 12.2 s
+   tt            1   34.2 s          9.1 s          16.2 s, at most 23.6 s
+   ss_125_3v0    0   24.9 s          8.6 s
+   ss_125_3v0    1   34.7 s          10.1 s
+   ff_125_3v6    0                                  9.8 s, at most 11.5 s
+   ff_125_3v6    1                                  12.7 s, at most 21.5 s
+   ============  ==  ==============  =============  ======================
 
-   Times are one run's ngspice time, with three runs at once on a shared
-   machine unless marked alone, and the "after" columns at tt and
-   ff_125_3v6 are the mean and the longest of 30 samples. The mean of the
-   120 runs is 12.2 s.
+   Times are one run's ngspice time (trim, sample 1, extracted core), one
+   thread a run on a machine shared with other work. The last column is
+   the mean and the longest of samples 1 to 30, and the mean of those 120
+   runs is 12.2 s. Before, three runs at once took 23 to 75 s.
 
 Code ramp of eight steps fell back to gmin stepping
    With the trim pins ramped in eight steps, four of the five search steps
