@@ -372,10 +372,9 @@ Model bench of 450 s a run
    gmin stepping, as did the core block's at its segment codes. Both now
    leave out the nodes that the code moves, the whole buffer's start point
    takes the trim bench's ramp, and the core block decks use KLU with the
-   shunt. A run took 310 s before (model, tt, hs = 0, extracted core, three
-   runs at once) and takes 77 to 81 s now (tt, ss_125_3v0 and ff_m40_3v6
-   at hs = 0, three at once, and tt and ss_125_3v0 at hs = 1, two at
-   once). Of that, about 21 s go to the block runs, 23 s to the
+   shunt. A run alone took 305 s before and takes 69 s now (model, tt,
+   hs = 0, extracted core), and 77 to 81 s with two or three at once (tt,
+   ss_125_3v0 and ff_m40_3v6 at hs = 0, tt and ss_125_3v0 at hs = 1). Of that, about 21 s go to the block runs, 23 s to the
    real-number model's own run in Icarus, 4 s to the start point and 30 s
    to the sweep. model_agreement reads 0.035613 %
    against 0.035614 % before at tt, hs = 0, and 0.041426 % against
