@@ -374,11 +374,11 @@ Model bench of 450 s a run
    takes the trim bench's ramp, and the core block decks use KLU with the
    shunt. A run alone took 305 s before and takes 69 s now (model, tt,
    hs = 0, extracted core), and 77 to 81 s with two or three at once (tt,
-   ss_125_3v0 and ff_m40_3v6 at hs = 0, tt and ss_125_3v0 at hs = 1). Of that, about 21 s go to the block runs, 23 s to the
-   real-number model's own run in Icarus, 4 s to the start point and 30 s
-   to the sweep. model_agreement reads 0.035613 %
-   against 0.035614 % before at tt, hs = 0, and 0.041426 % against
-   0.041370 % at ss_125_3v0, hs = 0.
+   ss_125_3v0 and ff_m40_3v6 at hs = 0, tt and ss_125_3v0 at hs = 1). Of
+   that, about 21 s go to the block runs, 23 s to the real-number model's
+   own run in Icarus, 4 s to the start point and 30 s to the sweep.
+   model_agreement reads 0.035613 % against 0.035614 % before at tt,
+   hs = 0, and 0.041426 % against 0.041370 % at ss_125_3v0, hs = 0.
 
 Odd codes of the model sweep fell back to gmin stepping at ss_125_3v0
    With every segment's nodes left free, the sweep at ss_125_3v0, hs = 1,
