@@ -15,7 +15,13 @@ xm9_2 gate VBP VDD VDD sg13_hv_pmos w=10u l=2u ng=1
 * compensation
 * returned to vss, the reference of the input node, to keep supply ripple off the m1 gate
 * 0.3 pF for a 65 MHz crossover, a quarter of the input pole, because cgs1 adds lag there
-xcc gate VSS cap_cmim w=14u l=14u
+xcc comp VSS cap_cmim w=14u l=14u
+* about 7.8 kOhm, a zero near 70 MHz that gives back the lag of cgs1 and the clamp.
+* it is set for the low-power loop, whose crossover sits lowest under the zero.
+xrz gate comp VSS rppd w=1u l=30u
+
+* overload clamp
+xclamp IN gate VSS input_clamp
 
 * bias sink
 * 20 unit n for i_b
@@ -63,3 +69,9 @@ xm15c_18 IN VBNC sink VSS sg13_hv_nmos w=10u l=1u ng=1
 xm15c_19 IN VBNC sink VSS sg13_hv_nmos w=10u l=1u ng=1
 xm15c_20 IN VBNC sink VSS sg13_hv_nmos w=10u l=1u ng=1
 .ends rgc
+
+.subckt input_clamp IN GATE VSS
+* 30/0.5 um holds i_b at 1.21 V slow and cold with GATE at vss, and leaks tens of pA
+* at 125 C with GATE one vgs1 above IN. its well sits on IN, so no body effect.
+xmclamp VSS GATE IN IN sg13_hv_pmos w=30u l=0.5u ng=3
+.ends input_clamp
