@@ -90,16 +90,20 @@ XSTACKNC VBN VBNC stack VSS sg13_hv_nmos w=10u l=1u ng=1
 XSTACKN stack VBN VSS VSS sg13_hv_nmos w=10u l=2u ng=1
 
 * vbnc diode
-* the diode runs at i_u plus a fixed 5 uA. a feed that scales with the range
+* the diode runs at 3/4 i_u plus a fixed 2.8 uA. a feed that scales with the range
 * leaves the unit n drain only 40 mV above vdsat in the low-power range.
-* unit p, one i_u
-XCASP casp VBP VDD VDD sg13_hv_pmos w=10u l=2u ng=1
+* the diode sits near weak inversion so that vbnc falls with temperature. the input
+* node is lowest at 125 C, where the stack and sink cascodes need the room, and the
+* unit n drains need it when cold.
+* three quarters of a unit p
+XCASP casp VBP VDD VDD sg13_hv_pmos w=7.5u l=2u ng=1
 * 10u/1u cascode, keeps the copy near the diode's vsd
 XCASPC VBNC pcascode casp VDD sg13_hv_pmos w=10u l=1u ng=1
-* twice the stack diode, 5 uA fixed
-XCASFIX VBNC pmirror VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-* sets the unit n drain at vdsat + 0.15 V in both ranges
-XCASDIODE VBNC VBNC VSS VSS sg13_hv_nmos w=4u l=5u ng=1
+* 1.125 times the stack diode, 2.8 uA fixed
+XCASFIX VBNC pmirror VDD VDD sg13_hv_pmos w=2.25u l=2u ng=1
+* unit n drains and sink cascodes at least 100 mV above vdsat at every corner, the
+* cold corners and 125 C bound it from either side within a few mV
+XCASDIODE VBNC VBNC VSS VSS sg13_hv_nmos w=3.5u l=5u ng=1
 
 * range inverter
 * 2 pF of switch gates in about 1 ns
