@@ -214,15 +214,30 @@ Absolute maximum ratings
 ------------------------
 
 The supply must stay within 3.0 to 3.6 V, the range that every bench covers.
-No pin has protection of its own, and each input pad needs the chip's pad
-protection.
+Each input pad still needs the chip's pad protection against discharge.
 
 The input stage can sink at most I_B from each input. A current pushed into
-an input beyond I_B turns M1 off, and the excess charges the pad capacitance,
-so the input node rises until the pad's protection clamps it. In the overload
-bench (``make overload``, tt, hs = 0, extracted) a 2 us pulse of 1.5 I_B into
-INA took the pad from 0.70 V to 5.74 V without protection, past the gate
-rating of M7. The buffer recovered 0.36 us after the pulse ended, when INA was
-within 5 mV and both outputs within 1 % of I_B of their final values.
-Currents drawn out of the inputs are limited by the signal range in the
-operating conditions.
+an input beyond I_B turns M1 off, and M7 then pulls the M1 gate to VSS. A
+PMOS clamp from the input to VSS, with its gate on the M1 gate and its well on
+the input, turns on and carries the excess. In normal operation its gate sits
+one VGS of M1 above the input, so it is off. The overload bench pushes 2 I_B
+into INA for 2 us with 10 ns edges. The buffer has recovered once INA is back
+within 5 mV and both outputs within 1 % of I_B of their values before the
+pulse. The figures below are the worst over the five corners in both ranges,
+from ``signoff sim`` of the overload and clamp benches (extracted).
+
+=================================== ======================== ============================
+Rating                              Value                    Run
+=================================== ======================== ============================
+Input current into one input        2 I_B for 2 us           overload bench
+Peak of the input node at 2 I_B     1.36 V                   overload, ss_125_3v0, hs = 1
+Recovery after the overload         0.24 us                  overload, ss_125_3v0, hs = 0
+Clamp current in normal operation   9.3e-5 % of I_B          clamp, ff_125_3v6, hs = 0
+=================================== ======================== ============================
+
+The clamp bench places one copy of the clamp beside the buffer at the input
+and M1 gate voltages of side a while the input current is swept over the
+full scale, at ss_125_3v0 and ff_125_3v6, where the off current is largest.
+The junction of the clamp's n-well to the substrate is not in the device
+model and is not counted. Currents drawn out of the inputs are limited by the
+signal range in the operating conditions.

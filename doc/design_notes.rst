@@ -25,6 +25,35 @@ Sink short of Vdsat + 0.15 V with a fixed cascode voltage in the block bench
    hand estimate. The block benches set the cascode bias from the reference
    device's own Vdsat, which the bias generator now reproduces.
 
+Input node at 5.74 V with 1.5 I_B pushed in
+   An input sinks at most I_B. Beyond it M1 is off and the excess charges the
+   pad, past the gate rating of M7 (overload bench, tt, hs = 0, extracted). A
+   diode clamp cannot hold 2 I_B below 1.5 V and also stay under 0.05 % of I_B
+   at 125 C, because its threshold sits at VGS7. Each input stage now has a
+   30/0.5 um PMOS from the input to VSS, well on the input and gate on the M1
+   gate. It is off while M1 conducts and turns on once M7 pulls the M1 gate to
+   VSS. Its off current is at most 9.3e-5 % of I_B (clamp bench, ss_125_3v0 and
+   ff_125_3v6, both ranges, extracted).
+
+Overload peak of 1.43 V at ss_m40_3v0, hs = 1, with the clamp alone
+   The input settles at 1.24 V, but the clamp waits for M7 to pull the M1 gate
+   and its 0.3 pF down, and the pad rises by 125 mV/ns in the meantime. The
+   series resistor of the compensation (next entry) lets the gate fall at once,
+   which gives 1.35 V there. With it in, a 45 um clamp lowered the peak by 7 mV
+   only (overload bench, extracted).
+
+Phase margin of 56.2 degrees at ff_m40_3v6, hs = 1, with the clamp in
+   The margin is held at 60 degrees for the wiring of the drawn input pair. An
+   rppd in series with Cc puts a left-half-plane zero near the crossover. At
+   ff_m40_3v6, hs = 1, lengths of 4, 8 and 12 um (1 um wide) gave 60.1, 63.4
+   and 66.3 degrees, but 10 um left 59.2 degrees at ff_125_3v6, hs = 0, where
+   the crossover sits far below the zero. 20, 30 and 40 um gave 61.9, 64.4 and
+   66.7 degrees there and 70.3, 70.6 and 66.5 degrees at ff_m40_3v6, hs = 1
+   (loop bench with the resistor length changed, extracted). 30 um, about
+   7.8 kOhm, is used. The worst margin is now 64.5 degrees at ff_125_3v6,
+   hs = 0, and bandwidth_hs rose from 123 to 155 MHz at ss_125_3v0 (loop and ac
+   benches, extracted).
+
 Bias generator
 --------------
 
@@ -43,6 +72,17 @@ Range switches with 0.1 V of overdrive
    and, with the body effect, were nearly off at ff_125_3v6. PMOS switches gated
    by HSB now have at least 1.85 V of drive and drop 11 to 30 mV (operating
    point of the whole buffer at every corner, hs = 1).
+
+Stack NC 41 mV and sink cascodes 65 mV above Vdsat at ff_125_3v6, hs = 0
+   The VBNC diode (4/5 um at I_U plus 5 uA) was in strong inversion and nearly
+   flat with temperature, while the VGS of the unit NC cascodes falls. The sink
+   node therefore rose with temperature as the input node fell. A uniform cut
+   of 60 mV on VBNC (a 5/5 um diode) gave only 88 mV on the stack NC, because
+   the stack node follows VBNC by about 0.78, and the cold corners have about
+   50 mV to give. The diode is now 3.5/5 um at 3/4 I_U plus 2.8 uA, nearer weak
+   inversion, so VBNC falls faster with temperature. The unit N drains and the
+   cascodes of the stack and the sinks keep 102 mV or more at every corner and
+   both passive crossings (make headroom, schematic).
 
 CMFF mirrors
 ------------
