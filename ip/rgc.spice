@@ -71,7 +71,8 @@ xm15c_20 IN VBNC sink VSS sg13_hv_nmos w=10u l=1u ng=1
 .ends rgc
 
 .subckt input_clamp IN GATE VSS
-* 30/0.5 um holds i_b at 1.21 V slow and cold with GATE at vss, and leaks tens of pA
-* at 125 C with GATE one vgs1 above IN. its well sits on IN, so no body effect.
+* 30/0.5 um holds i_b near 1.2 V slow and cold once GATE is at vss, and leaks under
+* 0.1 nA at 125 C with GATE one vgs1 above IN. its gate capacitance to IN costs the
+* loop about 0.1 degree. the well sits on IN, so there is no body effect.
 xmclamp VSS GATE IN IN sg13_hv_pmos w=30u l=0.5u ng=3
 .ends input_clamp
