@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from benchrun import CASES, run_bench
+from benchrun import CASES, ROOT, run_bench, run_deck
 
 # low-power range, so I_B = 62.5 uA and the pulse is 125 uA
 IB = 62.5e-6
@@ -60,7 +60,6 @@ def test_run_that_stops_before_the_pulse_gives_no_figure(tmp_path):
 
 
 def run_short(workdir):
-    from benchrun import ROOT, run_deck
     text = (ROOT / "benches" / "overload.sp").read_text()
     text = text.replace(".include ../ip/loumir.spice", f".include {CASES / 'overload_standin.spice'}")
     text = text.replace(".include fixture.spice", f".include {ROOT / 'benches' / 'fixture.spice'}")
