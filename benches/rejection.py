@@ -29,43 +29,26 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SWEEP_LINE = re.compile(rf"^(differential|common) (\d+) ({NUMBER})" + rf" ({NUMBER})" * 4 + "$")
 
 
-def sweep_runs():
-    runs = []
-    for kind, drive_a, drive_b in (("differential", 0.5, -0.5), ("common", 1, 1)):
-        runs.append(f"""alter @iina[acmag] = {drive_a}
-alter @iinb[acmag] = {drive_b}
-ac dec {POINTS_PER_DECADE} {START:g} {STOP:g}
+def sweep(kind, held):
+    """AC from START to STOP, printed as kind, code, frequency, gain and the current into OUTA."""
+    return f"""ac dec {POINTS_PER_DECADE} {START:g} {STOP:g}
 let gain = i(vsensea) - i(vsenseb)
 let outa = i(vsensea)
 let point = 0
-while point < length(frequency)
+while point lt length(frequency)
 let f_now = real(frequency[point])
 let gain_re = real(gain[point])
 let gain_im = imag(gain[point])
 let outa_re = real(outa[point])
 let outa_im = imag(outa[point])
-echo "{kind} $held $&f_now $&gain_re $&gain_im $&outa_re $&outa_im"
+echo "{kind} {held} $&f_now $&gain_re $&gain_im $&outa_re $&outa_im"
 let point = point + 1
 end
-""")
-    return "".join(runs)
-
-
-def deck(header, netlist, top, vdd, temp, hs, start):
-    """The trim bench's deck with its held-code AC replaced by the sweep."""
-    text = trim.deck(header, netlist, top, vdd, temp, hs, start)
-    held = trim.held_code_runs()
-    if text.count(held) != 1:
-        raise ValueError("the trim bench's deck no longer holds its held-code runs once")
-    return text.replace(held, sweep_runs())
+"""
 
 
 def parse(log):
-    """The searched code and, for each held code, the sweep of both drives by frequency.
-
-    The held-code loop runs the searched code and then midscale, so a search
-    that ends at midscale prints that sweep twice, and both copies must agree.
-    """
+    """The searched code and, for each held code, the sweep of both drives by frequency."""
     code = None
     readings = {}
     for line in log.splitlines():
@@ -84,7 +67,6 @@ def parse(log):
         raise ValueError("no trim code in the ngspice output")
     if not 0 <= code <= 31:
         raise ValueError(f"trim code {code} out of range")
-    copies = 2 if code == trim.MIDSCALE else 1
     sweeps = {}
     for held in (code, trim.MIDSCALE):
         frequencies = None
@@ -93,7 +75,7 @@ def parse(log):
                 raise ValueError(f"no {kind} sweep at code {held} in the ngspice output")
             points = {}
             for f, values in readings[(kind, held)].items():
-                if len(values) != copies or any(value != values[0] for value in values):
+                if len(values) != 1:
                     raise ValueError(f"{kind} sweep at code {held} read {len(values)} times at {f:g} Hz")
                 points[f] = values[0]
             if frequencies is not None and sorted(points) != frequencies:
@@ -174,8 +156,7 @@ def run(args):
     header = Path(args.header).resolve()
     netlist = Path(args.netlist).resolve()
     top = trim.top_level(args.top, args.netlist)
-    nodeset = trim.start_point(workdir, header, netlist, top)
-    log = trim.simulate(workdir, "rejection", deck(header, netlist, top, args.vdd, args.temp, args.hs, nodeset))
+    log = trim.search_and_hold(workdir, header, netlist, top, (args.vdd, args.temp, args.hs), sweep)
     result, code, sweeps = figures(log)
     write_curves(workdir / CURVES, code, sweeps)
     return result

@@ -320,17 +320,9 @@ write probe.raw
 """
 
 
-def held_deck(header, netlist, top, vdd, temp, hs, codes, start):
-    """Differential and then common-mode AC drive at each held code and the run's conditions."""
-    runs = []
-    for held in codes:
-        runs.append(f"""{set_targets(str(held))}
-alter vpath dc = {0 if held == MIDSCALE else 1}
-""")
-        for kind, drive_a, drive_b in (("differential", 0.5, -0.5), ("common", 1, 1)):
-            runs.append(f"""alter @iina[acmag] = {drive_a}
-alter @iinb[acmag] = {drive_b}
-ac dec 1 {FREQUENCIES[0][1]:g} {FREQUENCIES[-1][1]:g}
+def held_ac(kind, held):
+    """AC at the three reported frequencies, printed as kind, code, frequency and gain."""
+    return f"""ac dec 1 {FREQUENCIES[0][1]:g} {FREQUENCIES[-1][1]:g}
 let gain = i(vsensea) - i(vsenseb)
 let index = 0
 while index lt length(frequency)
@@ -340,7 +332,20 @@ let gain_im = imag(gain[index])
 echo "{kind} {held} $&hertz $&gain_re $&gain_im"
 let index = index + 1
 end
+"""
+
+
+def held_deck(header, netlist, top, vdd, temp, hs, codes, start, analysis=held_ac):
+    """Differential and then common-mode AC drive at each held code and the run's conditions."""
+    runs = []
+    for held in codes:
+        runs.append(f"""{set_targets(str(held))}
+alter vpath dc = {0 if held == MIDSCALE else 1}
 """)
+        for kind, drive_a, drive_b in (("differential", 0.5, -0.5), ("common", 1, 1)):
+            runs.append(f"""alter @iina[acmag] = {drive_a}
+alter @iinb[acmag] = {drive_b}
+{analysis(kind, held)}""")
     return f"""trim held codes
 {ramped_circuit(header, netlist, top, vdd, temp, hs)}
 {SOLVER}
@@ -498,14 +503,8 @@ def simulate(workdir, name, text):
     return result.stdout
 
 
-def run(args):
-    workdir = Path(args.dir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    header = Path(args.header).resolve()
-    netlist = Path(args.netlist).resolve()
-    top = top_level(args.top, args.netlist)
-    conditions = (args.vdd, args.temp, args.hs)
-
+def search_and_hold(workdir, header, netlist, top, conditions, analysis=held_ac):
+    """The start, search and held-code runs; returns their printed output."""
     for name in ("search.raw", "own.raw", "probe.raw"):
         (workdir / name).unlink(missing_ok=True)
     simulate(workdir, "start", start_run_deck(header, netlist, top, *conditions))
@@ -519,8 +518,17 @@ def run(args):
     moved = code_nodes(read_raw(workdir, "probe.raw"))
     held_start.write_text(nodeset_lines(read_raw(workdir, "own.raw")[-1], moved))
     codes = [MIDSCALE] if code == MIDSCALE else [MIDSCALE, code]
-    log += simulate(workdir, "held", held_deck(header, netlist, top, *conditions, codes, held_start))
-    return figures(log)
+    deck = held_deck(header, netlist, top, *conditions, codes, held_start, analysis)
+    return log + simulate(workdir, "held", deck)
+
+
+def run(args):
+    workdir = Path(args.dir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = Path(args.header).resolve()
+    netlist = Path(args.netlist).resolve()
+    top = top_level(args.top, args.netlist)
+    return figures(search_and_hold(workdir, header, netlist, top, (args.vdd, args.temp, args.hs)))
 
 
 def bench_parser(description):

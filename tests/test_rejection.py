@@ -45,17 +45,14 @@ def test_interpolation_between_points_in_both_directions():
         rejection.at(rising, 2e7, 0)
 
 
-def test_searched_code_at_midscale_needs_two_equal_copies():
+def test_searched_code_at_midscale_is_read_once():
     single = LOG.replace("trim_code = 15", "trim_code = 16")
     lines = [line for line in single.splitlines() if not line.startswith(("differential 15", "common 15"))]
-    with pytest.raises(ValueError):
-        rejection.parse("\n".join(lines))
-    copies = [line for line in lines if line.startswith(("differential 16", "common 16"))]
-    code, sweeps = rejection.parse("\n".join(lines + copies))
+    code, sweeps = rejection.parse("\n".join(lines))
     assert code == 16
-    altered = copies[:-1] + [copies[-1].replace(" 0.002 ", " 0.003 ")]
+    copies = [line for line in lines if line.startswith(("differential 16", "common 16"))]
     with pytest.raises(ValueError):
-        rejection.parse("\n".join(lines + altered))
+        rejection.parse("\n".join(lines + copies[-1:]))
 
 
 def test_reversed_differential_path_fails():
@@ -89,10 +86,10 @@ def test_missing_or_garbled_log_fails(damage):
         rejection.figures("\n".join(lines))
 
 
-def test_deck_replaces_the_held_code_runs(tmp_path):
+def test_held_deck_sweeps_both_drives_at_each_code(tmp_path):
     start = tmp_path / "nodeset.spice"
     start.write_text("")
-    text = rejection.deck("header.spice", "cells.spice", "* top", 3.3, 27, 0, start)
-    assert trim.held_code_runs() not in text
-    assert text.count("ac dec 10 10000 1e+08") == 2
-    assert "foreach held $code 16" in text
+    text = trim.held_deck("header.spice", "cells.spice", "* top", 3.3, 27, 0, [16, 15], start, rejection.sweep)
+    assert text.count("ac dec 10 10000 1e+08") == 4
+    assert 'echo "common 15 $&f_now' in text
+    assert "ac dec 1 100000" not in text
