@@ -14,6 +14,7 @@ from typical import limit_text
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "loumir.limits.toml"
+CONFIGURATION = ROOT / "signoff" / "loumir.toml"
 CORNERS = sweep.CORNERS
 RANGES = {0: "low power", 1: "high speed", None: ""}
 VIEWS = {
@@ -83,6 +84,17 @@ def number(value):
     if abs(value) >= 1:
         return f"{value:.3g}" if abs(value) < 10 else f"{value:.1f}"
     return f"{value:.3g}"
+
+
+def read_specs(limits=LIMITS, configuration=CONFIGURATION):
+    """The specification's rows, then the project's own rows of the sign-off configuration."""
+    specs = list(tomllib.loads(Path(limits).read_text())["spec"])
+    names = {spec["name"] for spec in specs}
+    for spec in tomllib.loads(Path(configuration).read_text()).get("spec", []):
+        if spec["name"] in names:
+            raise ValueError(f"{configuration}: row {spec['name']} is also a row of {limits}")
+        specs.append(spec)
+    return specs
 
 
 def characteristics(values, specs):
@@ -190,7 +202,7 @@ def main(argv=None):
     doc = Path(args.doc)
     try:
         values = read_values(values_path)
-        specs = tomllib.loads(LIMITS.read_text())["spec"]
+        specs = read_specs()
         table = rst_table(characteristics(values, specs), source, args.label)
         curves = {hs: read_curve(run_folder(spec_folder / "ac", "tt", hs) / "gain.txt") for hs in (0, 1)}
         sweeps = sweep.collect(spec_folder / "model")

@@ -153,3 +153,26 @@ def test_curve_too_short_fails(tmp_path):
     path.write_text(" 1e4 1.0\n 1e5 1.0\n")
     with pytest.raises(ValueError, match="points"):
         datasheet.read_curve(path)
+
+
+def test_project_rows_follow_the_specification(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "cmrr"\nfigure = "trim.cmrr_db"\nmin = 40\n')
+    configuration = tmp_path / "project.toml"
+    configuration.write_text('include = "limits.toml"\n[[spec]]\nname = "overload_peak"\n'
+                             'figure = "overload.peak_ina_v"\nmax = 1.5\n')
+    assert [spec["name"] for spec in datasheet.read_specs(limits, configuration)] == ["cmrr", "overload_peak"]
+
+
+def test_project_row_named_like_a_specification_row_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "cmrr"\nfigure = "trim.cmrr_db"\nmin = 40\n')
+    configuration = tmp_path / "project.toml"
+    configuration.write_text('[[spec]]\nname = "cmrr"\nfigure = "trim.cmrr_db"\nmin = 30\n')
+    with pytest.raises(ValueError):
+        datasheet.read_specs(limits, configuration)
+
+
+def test_specification_rows_of_the_project_read():
+    names = [spec["name"] for spec in datasheet.read_specs()]
+    assert names.index("cmrr") < names.index("cmrr_10mhz")
