@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design work. The table holds each fault that the
 review found, how the plan was changed, and what in this project covers it now.
 A second reading of the changed plan added the cases R1 to R3, which were found
-by reading alone and are checked here where a short run can show them. The
-figures of the failing cases are the review's estimates from the plan, and
-figures from this project's runs name their bench.
+by reading alone and are checked here where a short run can show them. A
+review of the signed-off buffer, from runs on a copy of it with the extracted
+core, added DR24 to DR29. The figures of the failing cases are the review's
+estimates from the plan or its runs, and figures from this project's runs
+name their bench.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +88,9 @@ figures from this project's runs name their bench.
        0.33 um wide, and the width offset makes the midscale step 1.5 LSB.
      - minor
      - One unit device of 8 LSB for the whole second group. The 4, 2 and
-       1 LSB segments are 2, 4 and 8 units in series.
+       1 LSB segments were first 2, 4 and 8 units in series, and are now
+       single devices at the unit's length (2.58, 1.35 and 0.70 um), widened
+       for their narrow-width loss (DR24).
      - The trim array is built that way. Rows trim_span_low, trim_span_high
        and segment_weight of the core's configuration (extracted), and the
        model bench, which reads each segment's weight and pole from the
@@ -267,3 +271,64 @@ figures from this project's runs name their bench.
        DB straps run on opposite sides of the unit array.
      - Rows diode_wiring and diode_coupling of the core's configuration
        (extracted netlist), and row bandwidth_hs on the extracted core.
+   * - DR24
+     - The 4, 2 and 1 LSB segments were strings of two, four and eight
+       units in series, far slower than the fixed part. A code that uses
+       them loses the trim above a few hundred kHz (sample 6 at tt, low
+       power, code 15: 58.8 dB at 100 kHz, 44.6 dB at 1 MHz, 34.3 dB at
+       10 MHz).
+     - serious
+     - Each low-weight segment is one device at the unit's length (2.58,
+       1.35 and 0.70 um wide), so it keeps the unit's delay.
+     - Rows cmrr_1mhz and cmrr_10mhz (trim bench, 30 samples, every corner,
+       both ranges, extracted core) and segment_weight of the core's
+       configuration. On the second group alone every step from code 14 to
+       18 is 0.388 to 0.395 % at 100 kHz and 10 MHz (benches/blocks/second_ac.sp,
+       tt, schematic).
+   * - DR25
+     - The drawn core added about 1 % of common-mode-to-differential gain
+       at 10 MHz, almost wholly in quadrature, and the matched part read
+       40 dB at 10 MHz at low power against 55 dB with the schematic core.
+     - serious
+     - The gate pads of the first group's two sides alternate between the
+       drain and source ends of the unit rows, so DA and DB couple alike,
+       and VSS shields GN from the trim nets in the trim row.
+     - Row cmrr_10mhz on the extracted core. The rejection bench (make
+       rejection, tt, code 16, extracted) gives 52.0 dB at low power and
+       60.5 dB at high speed on the matched part.
+   * - DR26
+     - An input can sink at most I_B, and 1.5 I_B for 2 us took the input
+       node to 5.74 V, past the M7 gate rating.
+     - serious
+     - A clamp in each input stage (DR27).
+     - Rows overload_peak (at most 1.5 V) and overload_recovery (at most
+       1 us) of the overload bench, 2 I_B for 2 us into one input, every
+       corner, both ranges.
+   * - DR27
+     - A diode clamp from the input to VSS cannot hold 2 I_B below 1.5 V
+       and also draw at most 0.05 % of I_B at 125 C in the normal range.
+     - serious
+     - A 30/0.5 um PMOS from the input to VSS with its well on the input
+       and its gate on the M1 gate, off while M1 conducts.
+     - Row clamp_leakage (clamp bench, ss_125_3v0 and ff_125_3v6, both
+       ranges), and rows phase_margin and phase_margin_reserve with the
+       clamp's capacitance in the loop.
+   * - DR28
+     - Code 15 replaced the fast 16 LSB segment by the three slow strings,
+       so on the second group alone beta_a moved 0.30 % from code 16 to 15
+       at 100 kHz and 1.40 % at 10 MHz, and 22 of the 200 samples of make mc
+       took code 15.
+     - serious
+     - As DR24.
+     - Row cmrr_10mhz. Sample 6, which holds code 15, reads 48.4 dB at
+       10 MHz at low power (rejection bench, tt, extracted).
+   * - DR29
+     - A half-LSB segment on side a for an on-chip search would set the
+       search's threshold at +1/2 LSB, and the code would end 0.5 to 1.5 LSB
+       high.
+     - moderate
+     - The on-chip search's half-LSB segment goes on side b's M12.
+     - Not built. The design has no on-chip search yet, and the host-side
+       search logic's bench holds the +-0.4 and +-0.6 LSB cases (row
+       logic_bench). The segment and its case in that bench come with the
+       on-chip search.
