@@ -89,7 +89,7 @@ compliance: check
 	signoff sim crossings/benches.toml compliance --corner $(subst $(space),$(comma),$(CORNERS)) --at hs=0,1 -j 4
 
 rejection: check layout
-	$(PYTHON) scripts/rejection_plot.py --jobs 2
+	$(PYTHON) scripts/rejection_plot.py --jobs 2 $(if $(SAMPLE),--sample $(SAMPLE))
 
 clean:
 	rm -rf build

@@ -92,6 +92,22 @@ CMRR of 200 mismatch samples with the held code at tt and ff_125_3v6, from
 
 .. image:: cmrr_histogram.png
 
+Ground bounce from the logic beside the buffer sits at the logic's clock and
+its harmonics, so the held code's CMRR is also held at 1 MHz and 10 MHz (rows
+cmrr_1mhz and cmrr_10mhz, every sample at every corner in both ranges, from
+the same trim bench runs as cmrr). The second group subtracts the common-mode
+current behind the pole of its gate node GN, which lies near 5.2 MHz in the
+low-power range and 11.4 MHz in the high-speed range at tt, and between 4.4
+and 12.8 MHz over the corners (rejection bench, extracted). Above that pole
+each output carries the whole common-mode input current, and only the
+symmetry of the two sides keeps it out of the differential output, so the
+rejection falls by about 20 dB a decade there. The plot shows the CMRR with
+the held code and the common-mode current at OUTA, as a fraction of the
+common-mode current into each input, for the matched part and for one
+mismatch sample with its searched code (``make rejection``, tt, extracted).
+
+.. image:: rejection.png
+
 Trim
 ----
 
@@ -194,8 +210,9 @@ current after the input and diode poles. The first group copies it with
 alpha_a or alpha_b to the outputs and with alpha_5 and alpha_6 to the second
 group, which subtracts beta_a (with the trim segments) and beta_b times the
 summed half current behind the pole of its gate node. Each trim segment has
-its own weight and its own pole, because the low segments are built from
-units in series. The input node follows a series resistance and inductance.
+its own weight and its own pole, both read from the core's block run, so a
+segment that lagged the fixed part would show in the model too. The input
+node follows a series resistance and inductance.
 
 A card file sets every parameter in both ranges, one line for each:
 the name, the value at low power and the value at high speed. The model bench

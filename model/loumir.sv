@@ -162,7 +162,7 @@ module loumir #(
     end
 
     // trim
-    // a segment built from units in series lags the fixed part through its inner nodes
+    // each segment follows the summed half current behind its own measured pole
     real trim_current;
 
     always @* begin

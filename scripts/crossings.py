@@ -13,7 +13,7 @@ from typical import limit_text
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["ss_m40_3v6", "ff_125_3v0", "ff_125_3v6_wcs", "ss_m40_3v0_bcs", "tt_iref_8u", "tt_iref_12u"]
 RUNS = {
-    "loumir": ["ac", "loop", "well", "tran", "startup", "idd", "impedance"],
+    "loumir": ["ac", "loop", "well", "tran", "startup", "idd", "impedance", "overload", "clamp"],
     "cmff_core": ["weights"],
 }
 HEADER = """Crossings

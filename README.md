@@ -18,14 +18,17 @@ Loumir is a fully differential current buffer for the current-mode input of a se
      +------+------+        +------+------+
      | rgc (a)     |        | rgc (b)     |      biasgen: IREF, HS ->
      | M1, M7, M9, |        | M2 side     |      VBN, VBNC, VBP, HSB
-     | sink M15    |        |             |
+     | sink M15,   |        |             |
+     | clamp       |        |             |
      +------^------+        +------^------+
             INA                    INB
 ```
 
 The bias generator makes VBN, VBNC, VBP and HSB. The core's bias cell makes the rest from replica legs with resistor sections like the core's own, so they follow its resistor drops in both ranges: a PMOS cascode bias for each side (VBPCA, VBPCB), fed by a copy of that side's current so that the cascode gates follow that side's source node, the NMOS cascode bias VBNC2, and the n-well potential of the first group, held a little above the sources' potential by a small feedback loop so that the body effect adds to the diode's VSG.
 
-The CMFF mirrors and the trim array are drawn as one common-centroid core by `layout/cmff_core.py` (klayout.db and the kit's PCells). The first group's units of both sides are interdigitated in one n-well with dummies at the row ends, under one interleaved array of all the source-resistor sections. Below it, the second group and the trim units form one array with a ring of dummies, and the two units of the 16 LSB segment sit on either side of the centre. The core is 258 um by 525 um, 135,480 um2 by the figure cmff_core.area_um2 of the sign-off run of its configuration. The input stages, the bias generator and the core's bias cell stay schematic.
+Each input stage holds a PMOS clamp from its input to VSS, with its gate on the M1 gate and its well on the input. It is off while M1 conducts, and once an input current beyond I_B turns M1 off and M7 pulls the M1 gate to VSS, it carries the excess, so the input node stays below 1.5 V with 2 I_B pushed in. A resistor in series with each stage's compensation capacitor adds a left-half-plane zero, which keeps 60 deg of input-loop margin on the schematic for the wiring that the drawn input stage will add.
+
+The CMFF mirrors and the trim array are drawn as one common-centroid core by `layout/cmff_core.py` (klayout.db and the kit's PCells). The first group's units of both sides are interdigitated in one n-well with dummies at the row ends, under one interleaved array of all the source-resistor sections. Below it, the second group and the trim units form one array with a ring of dummies, and the two units of the 16 LSB segment sit on either side of the centre. The 4, 2 and 1 LSB segments are single narrow devices at the unit's length in the array's middle row, so every segment has the unit's delay and the trim holds above 100 kHz. The gate pads of the two sides alternate between the drain and source ends of the first group's rows, so DA and DB couple alike to their own drains and sources. The core is 258 um by 525 um, 135,480 um2 by the figure cmff_core.area_um2 of the sign-off run of its configuration. The input stages, the bias generator and the core's bias cell stay schematic.
 
 ![Layout of the core](doc/cmff_core_layout.png)
 
@@ -94,7 +97,8 @@ Other targets run outside CI and record their results in doc/:
 | `make picture` | the layout picture doc/cmff_core_layout.png |
 | `make sweep` | the 32-code trim sweep of the model and the transistors at every corner in both ranges, in doc/trim_sweep.csv and doc/trim_sweep.png |
 | `make datasheet` | the generated tables and plots of doc/datasheet.rst, from the last sign-off run in build/signoff/loumir |
-| `make overload` | the overload bench, an input current of 1.5 I_B for 2 us, at tt in the low-power range |
+| `make overload` | the overload bench of the sign-off, 2 I_B into one input for 2 us, at tt in the low-power range |
+| `make rejection` | the held-code CMRR and the common-mode current at OUTA from 10 kHz to 100 MHz at tt, on the matched part and one mismatch sample (`SAMPLE=N`, default 6), in doc/rejection.png |
 | `make compliance` | the output voltage range at rest and at the full-scale peaks, at every corner in both ranges |
 | `make flow` | the trim search logic through the stock OpenROAD flow, in build/flow |
 | `make cosim` | the search logic through d_cosim against the transistors at tt on 30 mismatch samples, beside the trim bench's codes, in doc/cosim.rst |
@@ -128,7 +132,7 @@ The trim search steps the common-mode input current by +20 % and then -20 % of I
 | rtl/ | the trim search logic in SystemVerilog |
 | flow/ | the script, configuration and constraints that take the search logic through the kit's stock OpenROAD flow |
 | signoff/ | the sign-off configurations of the buffer and of the drawn core, the specification's locked limits and the pending list |
-| crossings/ | configurations outside CI: the corners outside the locked set, the d_cosim run and the overload and compliance benches |
+| crossings/ | configurations outside CI: the corners outside the locked set, the d_cosim run, and the compliance and rejection benches |
 | scripts/ | the headroom table, the layout rule and leg-metal measurements, the trim residual budget, the crossing and Monte Carlo runs and the bench time report |
 | tests/ | measurement tests on behavioural stand-ins, and the planted faults |
 | doc/ | datasheet, design notes, design review, trim residual budget, headroom table, crossings, the d_cosim record, the trim sweep and the plots |
