@@ -564,17 +564,7 @@ def run(args):
 
 
 def main(argv=None):
-    parser = trim.bench_parser(__doc__.splitlines()[0])
-    args = parser.parse_args(argv)
-    trim.require(parser, args, ("header", "netlist", "dir", "vdd", "temp", "hs"))
-    try:
-        result = run(args)
-    except (RuntimeError, ValueError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    print(f"cm_error_pct = {result['cm_error_pct']:.6g}")
-    print(f"worst_code = {result['worst_code']}")
-    return 0
+    return trim.bench_main("model", __doc__.splitlines()[0], run, argv)
 
 
 if __name__ == "__main__":

@@ -163,17 +163,7 @@ def run(args):
 
 
 def main(argv=None):
-    parser = trim.bench_parser(__doc__.splitlines()[0])
-    args = parser.parse_args(argv)
-    trim.require(parser, args, ("header", "netlist", "dir", "vdd", "temp", "hs"))
-    try:
-        result = run(args)
-    except (RuntimeError, ValueError, OSError) as error:
-        print(f"rejection: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return trim.bench_main("rejection", __doc__.splitlines()[0], run, argv)
 
 
 if __name__ == "__main__":

@@ -64,14 +64,19 @@ def top_level(path, netlist):
     return "\n".join(lines)
 
 
-def set_code(variable):
-    """Control lines that drive the trim pins from a code held in a control variable."""
+def code_lines(variable, target):
+    """Control lines that alter each bit's driver, named by target with {bit}, from a code in a control variable."""
     lines = [f"let code_now = {variable}"]
     for bit in range(4, -1, -1):
         weight = 2 ** bit
         lines.append(f"let bit_now = floor(code_now/{weight}) - 2*floor(code_now/{2 * weight})")
-        lines.append(f"alter @etrim{bit}[gain] = $&bit_now")
+        lines.append(f"alter {target.format(bit=bit)} = $&bit_now")
     return "\n".join(lines)
+
+
+def set_code(variable):
+    """Control lines that drive the fixture's trim pins from a code held in a control variable."""
+    return code_lines(variable, "@etrim{bit}[gain]")
 
 
 def set_conditions(vdd, temp, hs):
@@ -230,12 +235,7 @@ def ramped_circuit(header, netlist, top, vdd, temp, hs):
 
 def set_targets(variable):
     """Control lines that set the target code from a control variable."""
-    lines = [f"let code_now = {variable}"]
-    for bit in range(4, -1, -1):
-        weight = 2 ** bit
-        lines.append(f"let bit_now = floor(code_now/{weight}) - 2*floor(code_now/{2 * weight})")
-        lines.append(f"alter vtarget{bit} dc = $&bit_now")
-    return "\n".join(lines)
+    return code_lines(variable, "vtarget{bit} dc")
 
 
 def own_conditions(temp):
@@ -551,18 +551,23 @@ def require(parser, args, names):
             parser.error(f"--{name} (or its SIGNOFF_ variable) is required")
 
 
-def main(argv=None):
-    parser = bench_parser(__doc__.splitlines()[0])
+def bench_main(name, description, run, argv=None):
+    """Parses the sign-off's variables, runs the bench and prints its figures; 1 on any failure."""
+    parser = bench_parser(description)
     args = parser.parse_args(argv)
     require(parser, args, ("header", "netlist", "dir", "vdd", "temp", "hs"))
     try:
         result = run(args)
     except (RuntimeError, ValueError, OSError) as error:
-        print(f"trim: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for figure, value in result.items():
+        print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
     return 0
+
+
+def main(argv=None):
+    return bench_main("trim", __doc__.splitlines()[0], run, argv)
 
 
 if __name__ == "__main__":
