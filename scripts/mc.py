@@ -11,12 +11,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 POINTS = [("tt", "0"), ("ff_125_3v6", "1")]
-FIGURES = ("trim_code", "cmrr_db", "cmrr_untrimmed_db")
+FIGURES = ("trim_code", "cmrr_db", "cmrr_1mhz_db", "cmrr_10mhz_db", "cmrr_untrimmed_db")
 LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 def read_sample(path):
-    """The search's code and the trimmed and untrimmed CMRR from one sample's command log."""
+    """The search's code, the held code's CMRR at each frequency and the untrimmed CMRR from one sample's command log."""
     found = {}
     for line in Path(path).read_text().splitlines():
         match = LINE.match(line)
@@ -35,11 +35,14 @@ def residual_pct(cmrr_db):
 
 def summary(samples):
     worst = min(samples, key=lambda sample: sample["cmrr_db"])
+    worst_10mhz = min(samples, key=lambda sample: sample["cmrr_10mhz_db"])
     residuals = [residual_pct(sample["cmrr_db"]) for sample in samples]
     untrimmed = [residual_pct(sample["cmrr_untrimmed_db"]) for sample in samples]
     rms = math.sqrt(sum(value ** 2 for value in residuals) / len(residuals))
     rms_untrimmed = math.sqrt(sum(value ** 2 for value in untrimmed) / len(untrimmed))
     return {"worst_cmrr_db": worst["cmrr_db"], "worst_sample": worst["sample"],
+            "worst_1mhz_db": min(sample["cmrr_1mhz_db"] for sample in samples),
+            "worst_10mhz_db": worst_10mhz["cmrr_10mhz_db"], "worst_10mhz_sample": worst_10mhz["sample"],
             "rms_residual_pct": rms, "rms_untrimmed_pct": rms_untrimmed,
             "codes": (min(s["trim_code"] for s in samples), max(s["trim_code"] for s in samples))}
 
@@ -92,7 +95,7 @@ def main(argv=None):
         for (corner, hs), samples in results.items():
             for sample in samples:
                 writer.writerow([corner, hs, sample["sample"], int(sample["trim_code"]),
-                                 f"{sample['cmrr_db']:.2f}", f"{sample['cmrr_untrimmed_db']:.2f}"])
+                                 *(f"{sample[name]:.2f}" for name in FIGURES[1:])])
     plot(results, ROOT / "doc" / "cmrr_histogram.png")
     for (corner, hs), samples in results.items():
         print(f"{corner} hs={hs}: {summary(samples)}")
