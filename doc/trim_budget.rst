@@ -24,9 +24,9 @@ Group                            Instances                                      
 First-group transistors          XM17, XM18, XM3, XM4, XM5, XM6 (all units)     80        0.064
 First-group source resistors     XR17, XR18, XR3, XR4, XR5, XR6 (all sections)  24        0.05
 Range bypass switches            XM23 to XM28 (all units)                       48        0.02
-Second group and trim segments   XM11, XM12, XM13 units, XM11B0 to XM11B4,      116       0.10
+Second group and trim segments   XM11, XM12, XM13 units, XM11B0 to XM11B4,      105       0.10
                                  XM47 to XM51
-Everything at once               every MOS and rppd instance of core and bias   337       0.14
+Everything at once               every MOS and rppd instance of core and bias   326       0.14
 ================================ ============================================== ========= ==========
 
 The first-group budget is the root-sum-square of its threshold term (0.04 %)
@@ -92,22 +92,23 @@ Result
 ------
 
 This is a block run of the schematic core at tt (3.3 V) with ideal bias, over
-seeds 1 to 20, made with the command above (two runs at a time, 19 minutes) on
-the netlists with per-side cascode bias. The table gives the one-sigma spread of the
+seeds 1 to 20, made with the command above (four runs at a time, 8 minutes) on
+the netlists with per-side cascode bias and single-device low-weight trim
+segments. The table gives the one-sigma spread of the
 residual less the search's own residue, in % of alpha.
 
 ================================ ======== ======== ======== ======== ======== ======== ======== ======== ========
 Group                            hs=0     hs=0     hs=0     hs=1     hs=1     hs=1     Worst    Budget   Status
                                  -40 C    27 C     125 C    -40 C    27 C     125 C
 ================================ ======== ======== ======== ======== ======== ======== ======== ======== ========
-First-group transistors          0.0101   0.0012   0.0117   0.0254   0.0384   0.0566   0.0566   0.064    within
-First-group source resistors     0.0004   0.0000   0.0005   0.0482   0.0471   0.0455   0.0482   0.05     within
-Range bypass switches            0.0000   0.0000   0.0000   0.0114   0.0133   0.0162   0.0162   0.02     within
-Second group and trim segments   0.0210   0.0018   0.0288   0.0340   0.0544   0.0753   0.0753   0.10     within
-Everything at once               0.0191   0.0013   0.0259   0.0748   0.0848   0.1003   0.1003   0.14     within
+First-group transistors          0.0100   0.0013   0.0116   0.0260   0.0391   0.0575   0.0575   0.064    within
+First-group source resistors     0.0004   0.0000   0.0005   0.0480   0.0469   0.0453   0.0480   0.05     within
+Range bypass switches            0.0000   0.0000   0.0000   0.0114   0.0132   0.0162   0.0162   0.02     within
+Second group and trim segments   0.0113   0.0005   0.0173   0.0449   0.0546   0.0655   0.0655   0.10     within
+Everything at once               0.0202   0.0009   0.0281   0.0746   0.0850   0.1008   0.1008   0.14     within
 ================================ ======== ======== ======== ======== ======== ======== ======== ======== ========
 
-Every term is within its budget, and everything at once is 0.100 % against
+Every term is within its budget, and everything at once is 0.101 % against
 0.14 %. The first-group source resistors come closest, with 0.048 % against
 0.05 %. Their term appears only in the high-speed range, where three of the
 four sections of each leg are bypassed, so the code found through all four
@@ -122,20 +123,20 @@ below for reference.
 Group                            hs=0     hs=0     hs=0     hs=1     hs=1     hs=1
                                  -40 C    27 C     125 C    -40 C    27 C     125 C
 ================================ ======== ======== ======== ======== ======== ========
-First-group transistors          0.0857   0.0947   0.1070   0.1118   0.1248   0.1425
-First-group source resistors     0.0391   0.0388   0.0382   0.0686   0.0672   0.0653
-Range bypass switches            0.0000   0.0000   0.0000   0.0114   0.0133   0.0162
-Second group and trim segments   0.0913   0.0830   0.0783   0.0608   0.0703   0.0821
-Everything at once               0.1010   0.0932   0.0884   0.1014   0.1044   0.1131
-Everything at once, mean         -0.0213  -0.0244  -0.0294  -0.0366  -0.0359  -0.0353
+First-group transistors          0.0857   0.0947   0.1068   0.1126   0.1256   0.1432
+First-group source resistors     0.0391   0.0387   0.0382   0.0684   0.0671   0.0652
+Range bypass switches            0.0000   0.0000   0.0000   0.0114   0.0132   0.0162
+Second group and trim segments   0.0995   0.0924   0.0846   0.0918   0.0924   0.0936
+Everything at once               0.0991   0.0920   0.0889   0.0976   0.1025   0.1128
+Everything at once, mean         -0.0159  -0.0216  -0.0297  -0.0305  -0.0323  -0.0343
 ================================ ======== ======== ======== ======== ======== ========
 
 The untrimmed spread at the search's conditions is 0.163 % for everything at
 once, well under one LSB (0.39 %), so the search found codes 16 and 17 and
 mostly leaves the untrimmed error in place. The mean of everything at once
-moves by 0.015 % of alpha over both ranges and temperatures, against 0.095 %
+moves by 0.018 % of alpha over both ranges and temperatures, against 0.095 %
 with the one shared cascode bias of the first circuit. The worst sample of
-everything at once is -0.209 % (seed 7, hs = 1, 125 C) against 0.69 %.
+everything at once is -0.210 % (seed 7, hs = 1, 125 C) against 0.69 %.
 
 Two hundred samples
 -------------------
