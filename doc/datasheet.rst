@@ -103,8 +103,9 @@ each output carries the whole common-mode input current, and only the
 symmetry of the two sides keeps it out of the differential output, so the
 rejection falls by about 20 dB a decade there. The plot shows the CMRR with
 the held code and the common-mode current at OUTA, as a fraction of the
-common-mode current into each input, for the matched part and for one
-mismatch sample with its searched code (``make rejection``, tt, extracted).
+common-mode current into each input, for the matched part and for sample 26
+with its searched code, the lowest at 10 MHz in the low-power range of the 30
+samples at tt (``make rejection SAMPLE=26``, tt, extracted).
 
 .. image:: rejection.png
 

@@ -28,8 +28,8 @@ name their bench.
      - Degenerated first group, second group of 1200 um2 or more per device,
        a rounding search and a budget at 3.5 sigma.
      - Row cmrr (trim bench, 30 samples, every corner, both ranges), and the
-       200-sample run outside CI (make mc, extracted core): 53.8 dB worst at
-       tt, low power, and 48.6 dB at ff_125_3v6, high speed.
+       200-sample run outside CI (make mc, extracted core): 53.0 dB worst at
+       tt, low power, and 47.4 dB at ff_125_3v6, high speed.
    * - DR2
      - One code for each range breaks the single trim. With plain mirrors a
        low-power code used at high speed and 125 C leaves about 1.4 %
@@ -240,7 +240,7 @@ name their bench.
      - observation
      - None needed for the 40 dB row. The residual is recorded per range.
      - Row cmrr (trim bench, 30 samples). The 200-sample run (make mc, extracted
-       core) gives an RMS residual of 0.106 % at tt, low power, and 0.140 % at
+       core) gives an RMS residual of 0.108 % at tt, low power, and 0.147 % at
        ff_125_3v6, high speed, in the trim budget note.
    * - DR21
      - One static VBPC served both sides, so the margin of M17 at the high

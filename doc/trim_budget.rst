@@ -145,29 +145,36 @@ make mc runs the trim bench (signoff sim, trim) on 200 mismatch samples at two
 points: tt in the low-power range, where the code is found, and ff_125_3v6 in
 the high-speed range, the worst corner of the sign-off runs. The core is its
 extracted netlist and the other blocks are schematics. Every sample's code and
-its trimmed and untrimmed CMRR are in doc/mc_samples.csv, and the histogram of
-the trimmed CMRR is doc/cmrr_histogram.png.
+its held-code CMRR at 100 kHz, 1 MHz and 10 MHz and untrimmed CMRR are in
+doc/mc_samples.csv, and the histogram of the trimmed CMRR at 100 kHz is
+doc/cmrr_histogram.png.
 
 =================================== ================== ==================
 Figure                              tt, low power      ff_125_3v6, high
                                                        speed
 =================================== ================== ==================
 Codes found                         15 to 17           15 to 17
-Worst trimmed CMRR                  53.8 dB (sample    48.6 dB (sample
-                                    24)                35)
-Samples under 50 dB                 0                  6
-Worst untrimmed CMRR                46.9 dB            46.1 dB
-RMS residual with the held code     0.106 %            0.140 %
-RMS residual before trim            0.150 %            0.155 %
+Worst trimmed CMRR at 100 kHz       53.0 dB (sample    47.4 dB (sample
+                                    88)                67)
+Samples under 50 dB at 100 kHz      0                  8
+Worst trimmed CMRR at 1 MHz         52.9 dB            47.4 dB
+Worst trimmed CMRR at 10 MHz        44.6 dB (sample    48.3 dB (sample
+                                    32)                23)
+Worst untrimmed CMRR                46.0 dB            47.7 dB
+RMS residual with the held code     0.108 %            0.147 %
+RMS residual before trim            0.167 %            0.157 %
 =================================== ================== ==================
 
-The residual is 10^(-CMRR/20) in % of the differential gain. In the range
-where the code is found, the trim takes the RMS residual from 0.150 to
-0.106 %, about the RMS of the search's own rounding over one LSB
-(0.39 % divided by the square root of 12, 0.113 %). In the high-speed range at the hot fast corner the same code leaves
-0.140 %, because the part of the mismatch whose weight changes with range is
-not seen by the search. Every sample holds the 40 dB row with 8.6 dB to
-spare, and 6 of the 200 miss the 50 dB stretch figure at ff_125_3v6,
-hs = 1, which that row does not require there.
+The residual is 10^(-CMRR/20) in % of the differential gain, at 100 kHz. In
+the range where the code is found, the trim takes the RMS residual from 0.167
+to 0.108 %, about the RMS of the search's own rounding over one LSB (0.39 %
+divided by the square root of 12, 0.113 %). In the high-speed range at the
+hot fast corner the same code leaves 0.147 %, because the part of the
+mismatch whose weight changes with range is not seen by the search. Every
+sample holds the 40 dB rows at 100 kHz, 1 MHz and 10 MHz, with 4.6 dB to
+spare at 10 MHz in the low-power range, where the second group's pole is
+lowest. 8 of the 200 miss the 50 dB stretch figure at ff_125_3v6, hs = 1,
+which that row does not require there. 16 samples at tt and 17 at
+ff_125_3v6 took code 15, which holds all three low-weight segments.
 
 .. image:: cmrr_histogram.png
