@@ -67,7 +67,8 @@ Electrical characteristics
 --------------------------
 
 The table gives the minimum, typical and maximum of every row of the
-specification over the five corners (tt, ss_m40_3v0, ss_125_3v0, ff_m40_3v6,
+specification, followed by the project's own rows from overload_peak on, over
+the five corners (tt, ss_m40_3v0, ss_125_3v0, ff_m40_3v6,
 ff_125_3v6, with worst-case passives at the slow corners and best-case at the
 fast ones), in each range, and over the 30 mismatch samples of every corner
 where the row has them. The typical figure is the one at tt, or the median of
@@ -242,14 +243,15 @@ one VGS of M1 above the input, so it is off. The overload bench pushes 2 I_B
 into INA for 2 us with 10 ns edges. The buffer has recovered once INA is back
 within 5 mV and both outputs within 1 % of I_B of their values before the
 pulse. The figures below are the worst over the five corners in both ranges,
-from ``signoff sim`` of the overload and clamp benches (extracted).
+from the overload and clamp benches of the sign-off run named in the table of
+electrical characteristics (extracted core, schematic input stages).
 
 =================================== ======================== ============================
 Rating                              Value                    Run
 =================================== ======================== ============================
 Input current into one input        2 I_B for 2 us           overload bench
 Peak of the input node at 2 I_B     1.36 V                   overload, ss_125_3v0, hs = 1
-Recovery after the overload         0.24 us                  overload, ss_125_3v0, hs = 0
+Recovery after the overload         0.25 us                  overload, ss_125_3v0, hs = 0
 Clamp current in normal operation   9.3e-5 % of I_B          clamp, ff_125_3v6, hs = 0
 =================================== ======================== ============================
 

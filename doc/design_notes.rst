@@ -27,20 +27,20 @@ Sink short of Vdsat + 0.15 V with a fixed cascode voltage in the block bench
 
 Input node at 5.74 V with 1.5 I_B pushed in
    An input sinks at most I_B. Beyond it M1 is off and the excess charges the
-   pad, past the gate rating of M7 (overload bench, tt, hs = 0, extracted). A
+   pad, past the gate rating of M7 (overload bench, tt, hs = 0, extracted core). A
    diode clamp cannot hold 2 I_B below 1.5 V and also stay under 0.05 % of I_B
    at 125 C, because its threshold sits at VGS7. Each input stage now has a
    30/0.5 um PMOS from the input to VSS, well on the input and gate on the M1
    gate. It is off while M1 conducts and turns on once M7 pulls the M1 gate to
    VSS. Its off current is at most 9.3e-5 % of I_B (clamp bench, ss_125_3v0 and
-   ff_125_3v6, both ranges, extracted).
+   ff_125_3v6, both ranges, extracted core).
 
 Overload peak of 1.43 V at ss_m40_3v0, hs = 1, with the clamp alone
    The input settles at 1.24 V, but the clamp waits for M7 to pull the M1 gate
    and its 0.3 pF down, and the pad rises by 125 mV/ns in the meantime. The
    series resistor of the compensation (next entry) lets the gate fall at once,
    which gives 1.35 V there. With it in, a 45 um clamp lowered the peak by 7 mV
-   only (overload bench, extracted).
+   only (overload bench, extracted core).
 
 Phase margin of 56.2 degrees at ff_m40_3v6, hs = 1, with the clamp in
    The margin is held at 60 degrees for the wiring of the drawn input pair. An
@@ -49,10 +49,10 @@ Phase margin of 56.2 degrees at ff_m40_3v6, hs = 1, with the clamp in
    and 66.3 degrees, but 10 um left 59.2 degrees at ff_125_3v6, hs = 0, where
    the crossover sits far below the zero. 20, 30 and 40 um gave 61.9, 64.4 and
    66.7 degrees there and 70.3, 70.6 and 66.5 degrees at ff_m40_3v6, hs = 1
-   (loop bench with the resistor length changed, extracted). 30 um, about
+   (loop bench with the resistor length changed, extracted core). 30 um, about
    7.8 kOhm, is used. The worst margin is now 64.5 degrees at ff_125_3v6,
    hs = 0, and bandwidth_hs rose from 123 to 155 MHz at ss_125_3v0 (loop and ac
-   benches, extracted).
+   benches, extracted core).
 
 Bias generator
 --------------

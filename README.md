@@ -34,46 +34,59 @@ The CMFF mirrors and the trim array are drawn as one common-centroid core by `la
 
 ## Results
 
-Every figure simulates the drawn core from its extracted netlist (capacitance only), with the input stages, the bias generator and the core's bias cell as schematics with the kit's junction areas and estimated wire loads on the nets between them. The sign-off prints such runs as "on the schematic", because some of their cells are schematics. The two typical columns (tt, 3.3 V, 27 C) and the last column come from one sign-off run of `make test` (`.ci/run` on a clean clone), which writes its table to `build/signoff/loumir/spec/table.md`. The CMRR rows of the typical columns are the worst of 30 mismatch samples at tt, and the last column is the worst over the five corners, both ranges and 30 mismatch samples a corner.
+Every figure simulates the drawn core from its extracted netlist (capacitance only), with the input stages, the bias generator and the core's bias cell as schematics with the kit's junction areas and estimated wire loads on the nets between them. The sign-off prints such runs as "on the schematic", because some of their cells are schematics. The two typical columns (tt, 3.3 V, 27 C) and the last column come from one sign-off run of `make test` (`.ci/run` on a clean clone of commit f767a46), which writes its table to `build/signoff/loumir/spec/table.md`. The CMRR rows of the typical columns are the worst of 30 mismatch samples at tt, and the last column is the worst over the five corners, both ranges and 30 mismatch samples a corner.
 
 | Row | Bench | Limit | tt, low power | tt, high speed | Worst at any corner |
 |---|---|---|---|---|---|
-| function_typical | tran | at most 3 % | 1.49 % | 0.54 % | tt only |
-| function | tran | at most 5 % | 1.49 % | 0.54 % | 1.90 % (ff_m40_3v6, low power) |
+| function_typical | tran | at most 3 % | 1.35 % | 0.48 % | tt only |
+| function | tran | at most 5 % | 1.35 % | 0.48 % | 1.77 % (ff_m40_3v6, low power) |
 | gain_error | ac | at most 3 % | 0.010 % | 0.022 % | 0.050 % (ff_125_3v6, low power) |
-| bandwidth_lp | ac | at least 20 MHz | 52.0 MHz | | 42.4 MHz (ss_125_3v0) |
-| bandwidth_hs | ac | at least 100 MHz | | 149.5 MHz | 123.1 MHz (ss_125_3v0) |
-| zin_lp | impedance | at most 800 Ohm | 47.7 Ohm | | 74.8 Ohm (ss_125_3v0) |
-| zin_hs | impedance | at most 250 Ohm | | 7.7 Ohm | 11.8 Ohm (ss_125_3v0) |
-| zout | impedance | reported | 1359 kOhm | 1332 kOhm | 1260 kOhm, the least |
-| phase_margin | loop | at least 55 deg | 58.0 deg | 58.5 deg | 56.3 deg (ff_m40_3v6, high speed) |
+| bandwidth_lp | ac | at least 20 MHz | 58.4 MHz | | 47.4 MHz (ss_125_3v0) |
+| bandwidth_hs | ac | at least 100 MHz | | 187.0 MHz | 154.8 MHz (ss_125_3v0) |
+| zin_lp | impedance | at most 800 Ohm | 51.1 Ohm | | 80.2 Ohm (ss_125_3v0) |
+| zin_hs | impedance | at most 250 Ohm | | 8.3 Ohm | 12.6 Ohm (ss_125_3v0) |
+| zout | impedance | reported | 1379 kOhm | 1347 kOhm | 1274 kOhm, the least |
+| phase_margin | loop | at least 55 deg | 68.8 deg | 74.2 deg | 64.5 deg (ff_125_3v6, low power) |
 | well_stability | well | at least 55 deg | 73.1 deg | 89.9 deg | 68.5 deg (ss_m40_3v0, low power) |
-| supply_lp | idd | at most 0.5 mA | 0.372 mA | | tt only |
-| supply_hs | idd | at most 2.0 mA | | 1.444 mA | tt only |
+| supply_lp | idd | at most 0.5 mA | 0.369 mA | | tt only |
+| supply_hs | idd | at most 2.0 mA | | 1.439 mA | tt only |
 | startup | startup | at most 10 us | 0 us | 0 us | 0 us |
-| cmrr | trim | at least 40 dB | 53.8 dB | 50.7 dB | 48.7 dB (ff_125_3v6, high speed) |
-| cmrr_own_code | trim | at least 50 dB (stretch) | 53.8 dB | 50.7 dB | tt only |
-| cmrr_untrimmed | trim | reported | 50.4 dB | 50.0 dB | 49.1 dB, the least |
+| cmrr | trim | at least 40 dB | 54.3 dB | 49.2 dB | 48.2 dB (ss_125_3v0, high speed) |
+| cmrr_own_code | trim | at least 50 dB (stretch) | 54.3 dB | 49.2 dB, missed | tt only |
+| cmrr_untrimmed | trim | reported | 48.5 dB | 49.2 dB | 47.8 dB, the least |
 | rule_latchup | rules | no violation | | | 0 |
 | rule_wide_metal | rules | no violation | | | 0 |
 | core_area | layout | reported | | | 135,480 um2 |
-| model_agreement | model | at most 0.2 % | 0.036 % | 0.016 % | 0.041 % (ss_125_3v0, low power) |
+| model_agreement | model | at most 0.2 % | 0.025 % | 0.011 % | 0.029 % (ss_125_3v0, low power) |
 | logic_bench | sar_bench | no failure | | | 0 of 26 planted cases |
 | logic_reset | sar_reset | no unknown output | | | 0 |
 | logic_slack_slow | sar_flow | at least 0 ns | | | 0.380 ns (hold, slow corner of the flow) |
 | logic_slack_fast | sar_flow | at least 0 ns | | | 0.131 ns (hold, fast corner of the flow) |
 | logic_routing | sar_flow | no violation | | | 0 |
 
-The phase margin is the worst of three bias points (at rest and 0.6 I_B into and out of both inputs), and the function rows are the worse of the common mode in quadrature and in phase. The search found codes 15 to 17 over the 200 samples of `make mc`. The settling time is measured from the end of the supply ramp, and 0 us means that both outputs and both inputs were settled when the ramp ended. The model row compares the real-number model with the transistors of the whole buffer over the 32 codes, and the logic rows come from the search logic's testbench around the model, its reset test in Icarus and its run through the stock OpenROAD flow at the flow's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5 % derate. Both configurations gave `SIGNOFF PASS` in that run. The figures not yet met that no sign-off row judges stand in `signoff/pending`, each with its reason. The datasheet, doc/datasheet.rst, holds the minimum, typical and maximum of every row, the pins of the search logic and the production trim procedure.
+The phase margin is the worst of three bias points (at rest and 0.6 I_B into and out of both inputs), and the function rows are the worse of the common mode in quadrature and in phase. The search found codes 15 to 17 over the 200 samples of `make mc`. The settling time is measured from the end of the supply ramp, and 0 us means that both outputs and both inputs were settled when the ramp ended. The model row compares the real-number model with the transistors of the whole buffer over the 32 codes, and the logic rows come from the search logic's testbench around the model, its reset test in Icarus and its run through the stock OpenROAD flow at the flow's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5 % derate. The stretch row cmrr_own_code is missed by one sample in the high-speed range (sample 20, 49.2 dB), because the code found in the low-power range leaves a little more residual at high speed, and a stretch row gates nothing. Both configurations gave `SIGNOFF PASS` in that run.
+
+The buffer's configuration also holds rows of the project's own, beyond the specification, from the same run:
+
+| Row | Bench | Limit | tt, low power | tt, high speed | Worst at any corner |
+|---|---|---|---|---|---|
+| cmrr_1mhz | trim | at least 40 dB | 54.4 dB | 49.2 dB | 48.2 dB (ss_125_3v0, high speed) |
+| cmrr_10mhz | trim | at least 40 dB | 45.4 dB | 49.9 dB | 44.4 dB (ss_125_3v0, low power) |
+| phase_margin_reserve | loop | at least 60 deg | 68.8 deg | 74.2 deg | 64.5 deg (ff_125_3v6, low power) |
+| overload_peak | overload | at most 1.5 V | 1.03 V | 1.28 V | 1.36 V (ss_125_3v0, high speed) |
+| overload_recovery | overload | at most 1 us | 0.22 us | 0.09 us | 0.25 us (ss_125_3v0, low power) |
+| clamp_leakage | clamp | at most 0.05 % of I_B | | | 9.3e-5 % (ff_125_3v6, low power) |
+
+The two CMRR rows hold the same code and mismatch draw as row cmrr, from the same trim bench runs, because ground bounce from the logic beside the buffer sits at the logic's clock and its harmonics. The phase margin is held 5 deg above the specification's limit on the schematic input stage, for the wiring that the drawn input stage will add. The overload bench pushes 2 I_B into INA for 2 us, and recovery counts from the pulse's end until INA is within 5 mV and both outputs within 1 % of I_B of their values before the pulse. The clamp's off current is read at 125 C, at ss_125_3v0 and ff_125_3v6, over the normal input range. The figures not yet met that no sign-off row judges stand in `signoff/pending`, each with its reason. The datasheet, doc/datasheet.rst, holds the minimum, typical and maximum of every row, the pins of the search logic and the production trim procedure.
 
 The core's own configuration holds rows on the core alone, with the project's limits, on its extracted netlist and drawn geometry (same sign-off run, every row met):
 
 | Row | Bench | Limit | Worst |
 |---|---|---|---|
 | trim_span_low | weights | -6.75 to -5.75 % (16/256 below code 16) | -6.22 % (ff_m40_3v6, low power) |
-| trim_span_high | weights | 5.35 to 6.35 % (15/256 above code 16) | 5.97 % (ff_m40_3v6, high speed) |
-| segment_weight | weights | at most 0.25 LSB | 0.16 LSB (ff_m40_3v6, high speed) |
-| diode_wiring | wiring | at most 150 fF | 100.3 fF (DA) |
+| trim_span_high | weights | 5.35 to 6.35 % (15/256 above code 16) | 5.78 % (ff_m40_3v6, low power) |
+| segment_weight | weights | at most 0.25 LSB | 0.076 LSB (ff_m40_3v6, low power) |
+| diode_wiring | wiring | at most 150 fF | 100.0 fF |
 | diode_coupling | wiring | at most 50 fF | 2.8 fF |
 | leg_metal | legs | at most 0.5 Ohm | 0.20 Ohm |
 
@@ -85,6 +98,8 @@ make test
 ```
 
 Both targets first check for ngspice, the `signoff` command, Icarus, Yosys, OpenROAD, the OpenROAD flow scripts under `FLOW_HOME` and the kit under `PDK_ROOT`, and say which is missing. They create `build/venv` with the packages of `requirements.txt` when it is absent, which needs `python3` with its venv module (`apt-get install make python3-venv` on a fresh machine). `make sim` runs the main benches at tt (or `CORNER=...`) in both ranges, on the extracted core, and prints the rows as a table. `make test` runs the measurement tests (pytest), draws the core (`make layout`) and then runs `signoff run` on each configuration in `signoff/`. The project needs the `signoff` command, the sign-off tool installed on the design machines, which runs DRC, LVS and extraction on the drawn core and the benches at every corner and mismatch sample, and holds each figure to the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. A row listed in `signoff/pending` leaves the verdict at `SIGNOFF OPEN`. After the sign-off, `make test` writes the datasheet's generated tables and plots from the run (`make datasheet`). CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
+
+After the sign-off, `make test` prints the ngspice time of every bench, summed over its runs, and the total (scripts/cpu_times.py). On a clean clone of commit f767a46 with an empty HOME, `.ci/run` took 14.6 minutes on 8 cores, and the total was 5,536 s of ngspice time over 402 runs, of which the trim bench's 300 runs took 3,234 s and the model bench's 10 runs 662 s. On a machine with 2 cores the same ngspice time takes about 46 minutes, so the whole run should end within about an hour.
 
 Other targets run outside CI and record their results in doc/:
 
