@@ -520,11 +520,7 @@ def block_card(workdir, header, netlist, vdd, hs):
 
 
 def run(args):
-    workdir = Path(args.dir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    header = Path(args.header).resolve()
-    netlist = Path(args.netlist).resolve()
-    top = trim.top_level(args.top, args.netlist)
+    workdir, header, netlist, top = trim.bench_files(args)
 
     ranges = [block_card(workdir, header, netlist, args.vdd, hs) for hs in (0, 1)]
     card = workdir / "loumir.card"

@@ -151,11 +151,7 @@ def write_curves(path, code, sweeps):
 
 
 def run(args):
-    workdir = Path(args.dir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    header = Path(args.header).resolve()
-    netlist = Path(args.netlist).resolve()
-    top = trim.top_level(args.top, args.netlist)
+    workdir, header, netlist, top = trim.bench_files(args)
     log = trim.search_and_hold(workdir, header, netlist, top, (args.vdd, args.temp, args.hs), sweep)
     result, code, sweeps = figures(log)
     write_curves(workdir / CURVES, code, sweeps)

@@ -522,12 +522,17 @@ def search_and_hold(workdir, header, netlist, top, conditions, analysis=held_ac)
     return log + simulate(workdir, "held", deck)
 
 
-def run(args):
+def bench_files(args):
+    """The run folder, made if missing, the header, the netlist and the product's top level."""
     workdir = Path(args.dir)
     workdir.mkdir(parents=True, exist_ok=True)
     header = Path(args.header).resolve()
     netlist = Path(args.netlist).resolve()
-    top = top_level(args.top, args.netlist)
+    return workdir, header, netlist, top_level(args.top, args.netlist)
+
+
+def run(args):
+    workdir, header, netlist, top = bench_files(args)
     return figures(search_and_hold(workdir, header, netlist, top, (args.vdd, args.temp, args.hs)))
 
 

@@ -299,11 +299,7 @@ def child_cpu_seconds():
 
 
 def run(args):
-    workdir = Path(args.dir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    header = Path(args.header).resolve()
-    netlist = Path(args.netlist).resolve()
-    top = trim.top_level(args.top, args.netlist)
+    workdir, header, netlist, top = trim.bench_files(args)
     swap = bool(args.swap)
 
     compile_logic(workdir, args.settle_cycles, swap)
