@@ -21,16 +21,16 @@ D  13 11 12 13 11 12 13 11 12 13 11 12 13 D
 D  D  D  D  D  D  D  D  D  D  D  D  D  D  D
 """
 
-# drain net and units in series of each entry
+# drain net of each entry
 SEGMENTS = {
-    "13": ("D13", 1),
-    "12": ("XB", 1),
-    "11": ("XA", 1),
-    "T4": ("B4", 1),
-    "T3": ("B3", 1),
-    "T2": ("B2", 1),
-    "T1": ("B1", 1),
-    "T0": ("B0", 1),
+    "13": "D13",
+    "12": "XB",
+    "11": "XA",
+    "T4": "B4",
+    "T3": "B3",
+    "T2": "B2",
+    "T1": "B1",
+    "T0": "B0",
 }
 
 # low-weight segments are single narrow devices at the unit's length, as in the trim netlist
@@ -150,25 +150,13 @@ def read_table(text):
     return rows[::-1]
 
 
-# series strings run through their units in reading order
+# every unit runs from its entry's drain net to VSS
 def assign_nets(rows):
-    places = {}
-    for r in reversed(range(len(rows))):
-        for c, entry in enumerate(rows[r]):
-            if entry != "D":
-                places.setdefault(entry, []).append((r, c))
     nets = {}
-    for entry, units in places.items():
-        drain_net, series = SEGMENTS[entry]
-        node = 0
-        for k, rc in enumerate(units):
-            first = k % series == 0
-            last = k % series == series - 1 or k == len(units) - 1
-            drain = drain_net if first else "%s_%d" % (drain_net, node)
-            if not last:
-                node += 1
-            source = "VSS" if last else "%s_%d" % (drain_net, node)
-            nets[rc] = (drain, source)
+    for r, row in enumerate(rows):
+        for c, entry in enumerate(row):
+            if entry != "D":
+                nets[(r, c)] = (SEGMENTS[entry], "VSS")
     return nets
 
 
