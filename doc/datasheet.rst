@@ -79,7 +79,9 @@ and the core's bias cell as schematics with the kit's junction areas and
 estimated wire loads. The CMRR rows hold the trim code found by the rounding
 search on each sample, except cmrr_untrimmed at code 16. The model row
 compares the real-number model with the whole buffer's transistors over the 32
-codes. Figures counts the runs behind each line.
+codes. Row startup counts from the end of a 10 us supply ramp with IREF
+present before it and no input current, and after a faster ramp the buffer is
+still settling when the ramp ends. Figures counts the runs behind each line.
 
 .. include:: characteristics.rst
 

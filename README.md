@@ -64,7 +64,7 @@ Every figure simulates the drawn core from its extracted netlist (capacitance on
 | logic_slack_fast | sar_flow | at least 0 ns | | | 0.131 ns (hold, fast corner of the flow) |
 | logic_routing | sar_flow | no violation | | | 0 |
 
-The phase margin is the worst of three bias points (at rest and 0.6 I_B into and out of both inputs), and the function rows are the worse of the common mode in quadrature and in phase. The search found codes 15 to 17 over the 200 samples of `make mc`. The settling time is measured from the end of the supply ramp, and 0 us means that both outputs and both inputs were settled when the ramp ended. The model row compares the real-number model with the transistors of the whole buffer over the 32 codes, and the logic rows come from the search logic's testbench around the model, its reset test in Icarus and its run through the stock OpenROAD flow at the flow's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5 % derate. The stretch row cmrr_own_code is missed by one sample in the high-speed range (sample 20, 49.2 dB), because the code found in the low-power range leaves a little more residual at high speed, and a stretch row gates nothing. Both configurations gave `SIGNOFF PASS` in that run.
+The phase margin is the worst of three bias points (at rest and 0.6 I_B into and out of both inputs), and the function rows are the worse of the common mode in quadrature and in phase. The search found codes 15 to 17 over the 200 samples of `make mc`. The settling time is measured from the end of the startup bench's 10 us supply ramp, with IREF present before the ramp and no input current, and 0 us means that both outputs and both inputs were settled when that ramp ended. After a faster supply ramp the buffer is still settling when the ramp ends. The model row compares the real-number model with the transistors of the whole buffer over the 32 codes, and the logic rows come from the search logic's testbench around the model, its reset test in Icarus and its run through the stock OpenROAD flow at the flow's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5 % derate. The stretch row cmrr_own_code is missed by one sample in the high-speed range (sample 20, 49.2 dB), because the code found in the low-power range leaves a little more residual at high speed, and a stretch row gates nothing. Both configurations gave `SIGNOFF PASS` in that run.
 
 The buffer's configuration also holds rows of the project's own, beyond the specification, from the same run:
 
