@@ -315,6 +315,16 @@ Startup bench stopped at ff_m40_3v6 with a time step too small
    RELTOL 1e-4 both ranges settle at every corner (startup, schematic), so
    the startup deck now runs at that tolerance.
 
+Startup bench gave a figure for a buffer with VBN tied to VSS
+   Its end check asked only that ina rest between 0.4 and 1.3 V and that the
+   output carry less than 0.25 I_B, and with no input current a buffer
+   whose sinks never turn on rests there too: the copy with VBN tied to VSS
+   printed 0 us (startup, ss_m40_3v0, low power, extracted). At 40 us the
+   bench now steps 0.4 I_B into ina and out of inb, and prints a figure only
+   when both outputs follow within 5 %. The copy with VBN tied then passed
+   0.03 of the step at outa and prints no figure, while the design passes
+   0.9999 at both outputs (same run).
+
 Per-side cascode bias with the triode device at the old size
    The first cut of the per-side bias kept M37A and M37B at 7.2 um by
    0.5 um with a diode at the M52 density. Deep in triode, M37A dropped

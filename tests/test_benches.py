@@ -103,6 +103,12 @@ def test_startup_dead_state_gives_no_figure(tmp_path):
     assert "settle_us" not in figures
 
 
+@pytest.mark.parametrize("gain", [0, 0.49, -0.98])
+def test_startup_without_the_step_at_the_outputs_gives_no_figure(tmp_path, gain):
+    figures = run_bench("startup", tmp_path, with_values(gain=gain))
+    assert "settle_us" not in figures
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(RuntimeError):
         run_bench("ac", tmp_path, BASE, standin="no_such_standin.spice")
